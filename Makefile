@@ -1,0 +1,41 @@
+# RUBEC builds, tests and sign-off
+PYTHON ?= python3
+CONFIG := signoff/rubec.toml
+BENCH ?= top
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+
+.PHONY: all rtl stimulus test budget main bench signoff pending clean
+
+all: rtl
+
+rtl: build/rtl/rubec_trim_cosim.vvp
+
+build/rtl/rubec_trim_cosim.vvp: rtl/rubec_trim.sv rtl/rubec_trim_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s rubec_trim_cosim -o $@ rtl/rubec_trim.sv rtl/rubec_trim_cosim.sv
+
+stimulus:
+	$(PYTHON) -m rubec.windows > benches/inl_stimulus.sp
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+budget:
+	$(PYTHON) -m rubec.budget
+
+# the whole circuit at tt: power-up, trim, offset and three windows
+main: rtl
+	signoff sim $(CONFIG) top --corner tt --samples 0 --out build/main -j $(JOBS)
+
+bench: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench-$(BENCH)-$(CORNER) -j $(JOBS)
+
+signoff: rtl
+	signoff run $(CONFIG) -j $(JOBS)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

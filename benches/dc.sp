@@ -1,0 +1,52 @@
+* rubec conveyor DC transfer
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* Y and VREF through 100 Ohm
+vy vys 0 1.5
+ry vys y 100
+vref vrefs 0 1.5
+rref vrefs vref 100
+
+* bitline model returned to VY
+ibl vys x dc 0
+rbl x vys 10meg
+cbl x vys 0.5p
+
+xbias vdd vss ib1 ib2 rubec_bias
+xdut vdd vss y x z ib1 rubec_ccii
+
+* DAC bias input stand-in
+xdac ib2 ib2 vdd vdd sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* Z held at VREF, Iz is the current into Z
+vzs z vref 0
+
+.save v(x) i(vzs) @n.xdut.xmn3a.nsg13_hv_nmos[ids] @n.xdut.xmn3b.nsg13_hv_nmos[ids] @n.xdut.xmn3c.nsg13_hv_nmos[ids]
+
+.control
+dc ibl -10u 10u 1u
+let ix = (vector(21) - 10) * 1u
+let iz = -i(vzs)
+
+* gain taken from the Ix = 0 point so that the offset is not read as gain
+let iz0 = iz[10]
+let gneg = (iz[0,9] - iz0) / ix[0,9]
+let gpos = (iz[11,20] - iz0) / ix[11,20]
+let gain_min = min(vecmin(gneg), vecmin(gpos))
+let gain_max = max(vecmax(gneg), vecmax(gpos))
+let x_pp_mv = (vecmax(v(x)) - vecmin(v(x))) * 1e3
+
+* quiescent current of the three NMOS follower units
+let follower = @n.xdut.xmn3a.nsg13_hv_nmos[ids] + @n.xdut.xmn3b.nsg13_hv_nmos[ids]
+let follower = follower + @n.xdut.xmn3c.nsg13_hv_nmos[ids]
+let iq_ua = follower[10] * 1e6
+
+echo "gain_min = $&gain_min"
+echo "gain_max = $&gain_max"
+echo "x_pp_mv = $&x_pp_mv"
+echo "iq_ua = $&iq_ua"
+.endc
+
+.end

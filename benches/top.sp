@@ -1,0 +1,142 @@
+* RUBEC top: power-up, trim by the logic, offset, windows at -8, 0 and +8 uA
+.param vdd=3.3 vddl=1.2
+.param dnom=1.5n
+.param toff=37u tw0=39u tw1=39.6u tw2=40.2u
+
+* supplies ramp from zero
+vdd vdd 0 pwl(0 0 1u {vdd})
+vddl vddl 0 pwl(0 0 1u {vddl})
+
+* references
+vy vyb 0 1.5
+ry vyb y 100
+vref vrefb 0 1.5
+rref vrefb vref 100
+vcmp vcmpb 0 1.48
+rcmp vcmpb vcmp 100
+
+* bitline model, returned to VY, stepping at each window's start
+ibl vyb x pwl(0 0
++ {tw0+dnom} 0 {tw0+dnom+1n} -8u {tw0+dnom+105n} -8u {tw0+dnom+106n} 0
++ {tw2+dnom} 0 {tw2+dnom+1n} 8u {tw2+dnom+105n} 8u {tw2+dnom+106n} 0)
+rbl x vyb 10meg
+cbl x vyb 0.5p
+
+* clock, reset and start
+vclk clksrc 0 pulse(0 {vddl} 0.5u 1n 1n 499n 1u)
+rclk clksrc clk 1k
+vrstn rstnsrc 0 pwl(0 0 3.7u 0 3.701u {vddl})
+rrstn rstnsrc rstn 1k
+vstart startsrc 0 pwl(0 0 4.2u 0 4.201u {vddl} 6.2u {vddl} 6.201u 0)
+rstart startsrc start 1k
+
+* win: held past the ADC switch's opening
+vwin winsrc 0 pwl(0 0
++ {toff} 0 {toff+1n} {vddl} {toff+1030n} {vddl} {toff+1031n} 0
++ {tw0} 0 {tw0+1n} {vddl} {tw0+121n} {vddl} {tw0+122n} 0
++ {tw1} 0 {tw1+1n} {vddl} {tw1+121n} {vddl} {tw1+122n} 0
++ {tw2} 0 {tw2+1n} {vddl} {tw2+121n} {vddl} {tw2+122n} 0)
+rwin winsrc win 1k
+
+* ADC load, closed from each reset to the window's end
+vsamp sampsrc 0 pwl(0 0 1u {vdd}
++ {toff+dnom+1u} {vdd} {toff+dnom+1u+1n} 0 {tw0-400n} 0 {tw0-399n} {vdd}
++ {tw0+dnom+100n} {vdd} {tw0+dnom+101n} 0 {tw1-400n} 0 {tw1-399n} {vdd}
++ {tw1+dnom+100n} {vdd} {tw1+dnom+101n} 0 {tw2-400n} 0 {tw2-399n} {vdd}
++ {tw2+dnom+100n} {vdd} {tw2+dnom+101n} 0)
+bsampb sampbsrc 0 v = v(vdd) - v(sampsrc)
+rsamp sampsrc samp 1k
+rsampb sampbsrc sampb 1k
+xadc vdd 0 vout samp sampb hold adc_load
+
+* node capacitance, a copy charged with 1 uA for 1 us
+icm 0 cm pulse(0 1u 10u 1n 1n 1u 100u)
+rcm cm 0 1t
+xcm cm 0 node_cap
+
+* logic and readout
+xlogic vddl 0 clk rstn start win cmpout code0 code1 code2 code3 code4 code5 intrst cmpclk busy done rubec_trim_io
+xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cmpclk cmpout rubec_top
+
+.include ../spice/rubec_top.sp
+.include ../spice/rubec_column.sp
+.include adc_load.sp
+.include node_cap.sp
+.include trim_io.sp
+
+.tran 1n 40.8u
+.control
+save v(vdd) v(vddl) v(vout) v(hold) v(vref) v(cm) v(samp) v(xtop.xcol.rst) v(xtop.xcol.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(done)
+run
+let gate = v(xtop.xcol.rst) / v(vdd)
+let strobe = v(xtop.xcol.strobe) / v(vdd)
+let adc = v(samp) / v(vdd)
+
+* node capacitance
+meas tran cm_start find v(cm) at=9.9u
+meas tran cm_end find v(cm) at=11.1u
+let cnode = 1u * 1u / (cm_end - cm_start)
+
+* untrimmed offset from the MSB step, code 32
+meas tran t_open_msb when gate=0.5 fall=1 td=5u
+meas tran t_strobe_msb when strobe=0.5 rise=1 td=5u
+meas tran vout_msb find v(vout) at=t_strobe_msb
+meas tran vref_msb find v(vref) at=t_strobe_msb
+let offset_raw = -cnode * (vout_msb - vref_msb) / (t_strobe_msb - t_open_msb)
+
+* trim result
+meas tran vddl_end find v(vddl) at=36.8u
+meas tran bit0 find v(code0) at=36.8u
+meas tran bit1 find v(code1) at=36.8u
+meas tran bit2 find v(code2) at=36.8u
+meas tran bit3 find v(code3) at=36.8u
+meas tran bit4 find v(code4) at=36.8u
+meas tran bit5 find v(code5) at=36.8u
+meas tran done_end find v(done) at=36.8u
+let half = vddl_end / 2
+let code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half) + 32 * (bit5 gt half)
+
+* trimmed offset, 1 us at zero input
+meas tran t_open_off when gate=0.5 fall=1 td=36.9u
+meas tran t_adc_off when adc=0.5 fall=1 td=36.9u
+meas tran vhold_off find v(hold) at=38.5u
+meas tran vref_off find v(vref) at=38.5u
+let offset_trim = -cnode * (vhold_off - vref_off) / (t_adc_off - t_open_off)
+
+* windows at -8, 0 and +8 uA
+meas tran t_open_w0 when gate=0.5 fall=1 td=38.9u
+meas tran t_open_w1 when gate=0.5 fall=1 td=39.5u
+meas tran t_open_w2 when gate=0.5 fall=1 td=40.1u
+meas tran t_adc_w0 when adc=0.5 fall=1 td=38.9u
+meas tran t_adc_w1 when adc=0.5 fall=1 td=39.5u
+meas tran t_adc_w2 when adc=0.5 fall=1 td=40.1u
+meas tran vhold_w0 find v(hold) at=39.15u
+meas tran vhold_w1 find v(hold) at=39.75u
+meas tran vhold_w2 find v(hold) at=40.5u
+meas tran vref_w find v(vref) at=40.5u
+let window0 = t_adc_w0 - t_open_w0
+let window1 = t_adc_w1 - t_open_w1
+let window2 = t_adc_w2 - t_open_w2
+let error0 = abs(vhold_w0 - vref_w - 8u * window0 / cnode)
+let error1 = abs(vhold_w1 - vref_w)
+let error2 = abs(vhold_w2 - vref_w + 8u * window2 / cnode)
+let errors = vector(3)
+let errors[0] = error0
+let errors[1] = error1
+let errors[2] = error2
+let eow_err = 100 / 0.8 * vecmax(errors)
+
+* figures
+let cnode_pf = cnode * 1e12
+let offset_raw_na = offset_raw * 1e9
+let offset_trim_na = abs(offset_trim) * 1e9
+let window_ns = window1 * 1e9
+echo "cnode_pf = $&cnode_pf"
+echo "code_final = $&code"
+echo "done_v = $&done_end"
+echo "window_ns = $&window_ns"
+echo "offset_raw_na = $&offset_raw_na"
+echo "offset_trim_na = $&offset_trim_na"
+echo "eow_err_pct = $&eow_err"
+.endc
+.end

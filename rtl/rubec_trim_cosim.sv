@@ -1,0 +1,23 @@
+// d_cosim wrapper: in = {cmp, win, start, rst_n, clk}, out = {done, busy, cmp_clk, int_rst, code[5:0]}
+
+`timescale 1ns / 1ps
+
+module rubec_trim_cosim (
+    input  wire [4:0] in,
+    output wire [9:0] out
+);
+
+    rubec_trim trim (
+        .clk     (in[0]),
+        .rst_n   (in[1]),
+        .start   (in[2]),
+        .win     (in[3]),
+        .cmp     (in[4]),
+        .code    (out[5:0]),
+        .int_rst (out[6]),
+        .cmp_clk (out[7]),
+        .busy    (out[8]),
+        .done    (out[9])
+    );
+
+endmodule

@@ -1,0 +1,56 @@
+"""End-of-window INL from the inl bench's table."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .traces import TraceError, crossing, read_table, sample
+from .windows import WINDOW, Schedule
+
+FULL_SCALE = 0.8
+RESET_GATE = "v(xtop.xcol.rst)"
+
+
+def end_of_window(table, schedule=Schedule()):
+    """Output (hold - VREF) and the window as the reset switch's gate sees it, for each input."""
+    time = table["time"]
+    outputs, windows = [], []
+    for index in range(len(schedule.inputs)):
+        read = schedule.read_time(index)
+        outputs.append(sample(time, table["v(hold)"], read) - sample(time, table["v(vref)"], read))
+        middle = 0.5 * (table[RESET_GATE].max() + table[RESET_GATE].min())
+        gate = crossing(time, table[RESET_GATE], middle, schedule.window_start(index) - 20e-9)
+        windows.append(schedule.adc_open(index) - gate)
+    return np.array(outputs), np.array(windows)
+
+
+def inl_percent(inputs, outputs):
+    """Largest distance from the line through the end points, in % of the 0.8 V full scale."""
+    inputs, outputs = np.asarray(inputs, float), np.asarray(outputs, float)
+    if len(inputs) < 3 or len(inputs) != len(outputs):
+        raise TraceError("INL needs three or more inputs, each with an output")
+    order = np.argsort(inputs)
+    inputs, outputs = inputs[order], outputs[order]
+    line = outputs[0] + (outputs[-1] - outputs[0]) * (inputs - inputs[0]) / (inputs[-1] - inputs[0])
+    return float(np.max(np.abs(outputs - line)) / FULL_SCALE * 100.0)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    schedule = Schedule()
+    try:
+        table = read_table(folder / "inl.txt", ["v(hold)", "v(vref)", RESET_GATE])
+        outputs, windows = end_of_window(table, schedule)
+    except TraceError as error:
+        sys.exit(f"inl post: {error}")
+    print(f"inl_pct = {inl_percent(schedule.inputs, outputs):.5g}")
+    print(f"vout_pos_fs_v = {outputs[-1]:.5g}")
+    print(f"vout_neg_fs_v = {outputs[0]:.5g}")
+    print(f"window_ns = {np.mean(windows) * 1e9:.5g}")
+    print(f"window_spread_ns = {np.ptp(windows) * 1e9:.5g}")
+
+
+if __name__ == "__main__":
+    main()
