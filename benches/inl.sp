@@ -13,7 +13,7 @@ rcmp vcmpb vcmp 100
 
 * bitline model, returned to VY
 .include inl_stimulus.sp
-bbl vyb x i = v(ixlevel) * 1e-6
+bbl vyb x i = v(ixlevel)
 rbl x vyb 10meg
 cbl x vyb 0.5p
 

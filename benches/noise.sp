@@ -17,19 +17,20 @@ cbl x vys 0.5p
 xbias vdd vss ib1 ib2 rubec_bias
 xdut vdd vss y x z ib1 rubec_ccii
 
-* DAC bias input stand-in
-xdac ib2 ib2 vdd vdd sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* trim DAC on X at code 32, its noise conveyed with the signal
+xdac vdd vss x ib2 dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dlo rubec_dac
+vdhi dhi 0 {vdd}
+vdlo dlo 0 0
 
 * Z held at VREF, Iz sensed as a voltage of 1 V per A
 vzs z vref 0
 hsense iz 0 vzs 1
 
 * integrating node copy
-* sizes must follow XC1 in spice/rubec_integ.sp and the ADC load's capacitor
 icharge 0 cnode pulse(0 2u 5n 1n 1n 1u 2u)
 rhold cnode vrefs 1g
-xcint cnode vss cap_cmim w=27.8u l=27.8u
-xcadc cnode vss cap_cmim w=5.72u l=5.72u
+xcnode cnode vss node_cap
+.include node_cap.sp
 
 * The noise runs first. After a control-block save, ngspice has nothing to keep
 * for a later .noise and aborts the run.

@@ -1,7 +1,7 @@
 * RUBEC top: power-up, trim by the logic, offset, windows at -8, 0 and +8 uA
 .param vdd=3.3 vddl=1.2
 .param dnom=1.5n
-.param toff=37u tw0=39u tw1=39.6u tw2=40.2u
+.param toff=53u tw0=55u tw1=55.6u tw2=56.2u
 
 * supplies ramp from zero
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -23,11 +23,12 @@ rbl x vyb 10meg
 cbl x vyb 0.5p
 
 * clock, reset and start
-vclk clksrc 0 pulse(0 {vddl} 0.5u 1n 1n 499n 1u)
+* The trim waits until the DAC's reference has settled, about 15 us after power-up.
+vclk clksrc 0 pulse(0 {vddl} 18.5u 1n 1n 499n 1u)
 rclk clksrc clk 1k
-vrstn rstnsrc 0 pwl(0 0 3.7u 0 3.701u {vddl})
+vrstn rstnsrc 0 pwl(0 0 19.7u 0 19.701u {vddl})
 rrstn rstnsrc rstn 1k
-vstart startsrc 0 pwl(0 0 4.2u 0 4.201u {vddl} 6.2u {vddl} 6.201u 0)
+vstart startsrc 0 pwl(0 0 20.2u 0 20.201u {vddl} 22.2u {vddl} 22.201u 0)
 rstart startsrc start 1k
 
 * win: held past the ADC switch's opening
@@ -64,13 +65,16 @@ xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cm
 .include node_cap.sp
 .include trim_io.sp
 
-.tran 1n 40.8u
+.tran 1n 56.8u
 .control
 save v(vdd) v(vddl) v(vout) v(hold) v(vref) v(cm) v(samp) v(xtop.xcol.rst) v(xtop.xcol.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(done)
 run
-let gate = v(xtop.xcol.rst) / v(vdd)
-let strobe = v(xtop.xcol.strobe) / v(vdd)
-let adc = v(samp) / v(vdd)
+
+* edges at half of the supply, read once it is up
+meas tran vdd_on find v(vdd) at=5u
+let gate = v(xtop.xcol.rst) / vdd_on
+let strobe = v(xtop.xcol.strobe) / vdd_on
+let adc = v(samp) / vdd_on
 
 * node capacitance
 meas tran cm_start find v(cm) at=9.9u
@@ -78,42 +82,45 @@ meas tran cm_end find v(cm) at=11.1u
 let cnode = 1u * 1u / (cm_end - cm_start)
 
 * untrimmed offset from the MSB step, code 32
-meas tran t_open_msb when gate=0.5 fall=1 td=5u
-meas tran t_strobe_msb when strobe=0.5 rise=1 td=5u
+meas tran t_open_msb when gate=0.5 fall=1 td=20u
+meas tran t_strobe_msb when strobe=0.5 rise=1 td=20u
 meas tran vout_msb find v(vout) at=t_strobe_msb
 meas tran vref_msb find v(vref) at=t_strobe_msb
 let offset_raw = -cnode * (vout_msb - vref_msb) / (t_strobe_msb - t_open_msb)
 
 * trim result
-meas tran vddl_end find v(vddl) at=36.8u
-meas tran bit0 find v(code0) at=36.8u
-meas tran bit1 find v(code1) at=36.8u
-meas tran bit2 find v(code2) at=36.8u
-meas tran bit3 find v(code3) at=36.8u
-meas tran bit4 find v(code4) at=36.8u
-meas tran bit5 find v(code5) at=36.8u
-meas tran done_end find v(done) at=36.8u
+meas tran vddl_end find v(vddl) at=52.8u
+meas tran bit0 find v(code0) at=52.8u
+meas tran bit1 find v(code1) at=52.8u
+meas tran bit2 find v(code2) at=52.8u
+meas tran bit3 find v(code3) at=52.8u
+meas tran bit4 find v(code4) at=52.8u
+meas tran bit5 find v(code5) at=52.8u
+meas tran done_end find v(done) at=52.8u
 let half = vddl_end / 2
 let code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half) + 32 * (bit5 gt half)
 
 * trimmed offset, 1 us at zero input
-meas tran t_open_off when gate=0.5 fall=1 td=36.9u
-meas tran t_adc_off when adc=0.5 fall=1 td=36.9u
-meas tran vhold_off find v(hold) at=38.5u
-meas tran vref_off find v(vref) at=38.5u
+meas tran t_open_off when gate=0.5 fall=1 td=52.9u
+meas tran t_adc_off when adc=0.5 fall=1 td=52.9u
+meas tran vhold_off find v(hold) at=54.5u
+meas tran vref_off find v(vref) at=54.5u
 let offset_trim = -cnode * (vhold_off - vref_off) / (t_adc_off - t_open_off)
 
 * windows at -8, 0 and +8 uA
-meas tran t_open_w0 when gate=0.5 fall=1 td=38.9u
-meas tran t_open_w1 when gate=0.5 fall=1 td=39.5u
-meas tran t_open_w2 when gate=0.5 fall=1 td=40.1u
-meas tran t_adc_w0 when adc=0.5 fall=1 td=38.9u
-meas tran t_adc_w1 when adc=0.5 fall=1 td=39.5u
-meas tran t_adc_w2 when adc=0.5 fall=1 td=40.1u
-meas tran vhold_w0 find v(hold) at=39.15u
-meas tran vhold_w1 find v(hold) at=39.75u
-meas tran vhold_w2 find v(hold) at=40.5u
-meas tran vref_w find v(vref) at=40.5u
+meas tran t_open_w0 when gate=0.5 fall=1 td=54.9u
+meas tran t_open_w1 when gate=0.5 fall=1 td=55.5u
+meas tran t_open_w2 when gate=0.5 fall=1 td=56.1u
+meas tran t_adc_w0 when adc=0.5 fall=1 td=54.9u
+meas tran t_adc_w1 when adc=0.5 fall=1 td=55.5u
+meas tran t_adc_w2 when adc=0.5 fall=1 td=56.1u
+meas tran vhold_w0 find v(hold) at=55.15u
+meas tran vhold_w1 find v(hold) at=55.75u
+meas tran vhold_w2 find v(hold) at=56.5u
+meas tran vref_w find v(vref) at=56.5u
+meas tran t_close_w1 when gate=0.5 rise=1 td=55.65u
+let win_delay_ns = (t_open_w1 - 55.6005u) * 1e9
+let reset_margin_ns = (t_close_w1 - t_adc_w1) * 1e9
 let window0 = t_adc_w0 - t_open_w0
 let window1 = t_adc_w1 - t_open_w1
 let window2 = t_adc_w2 - t_open_w2
@@ -135,6 +142,8 @@ echo "cnode_pf = $&cnode_pf"
 echo "code_final = $&code"
 echo "done_v = $&done_end"
 echo "window_ns = $&window_ns"
+echo "win_delay_ns = $&win_delay_ns"
+echo "reset_margin_ns = $&reset_margin_ns"
 echo "offset_raw_na = $&offset_raw_na"
 echo "offset_trim_na = $&offset_trim_na"
 echo "eow_err_pct = $&eow_err"

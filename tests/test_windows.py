@@ -27,5 +27,5 @@ def test_committed_dac_netlist_is_the_generated_one():
     script = BENCHES.parent / "spice" / "rubec_dac.py"
     netlist = runpy.run_path(str(script))["netlist"]()
     assert (BENCHES.parent / "spice" / "rubec_dac.sp").read_text() == netlist
-    assert sum(line.endswith(" rubec_dac_unit") for line in netlist.split("\n")) == 63
+    assert sum(line.startswith("XU") and line.endswith(" rubec_dac_unit") for line in netlist.split("\n")) == 63
     assert sum(line.startswith("XMS") for line in netlist.split("\n")) == 32
