@@ -21,7 +21,31 @@ The design follows the trade of current range against noise and mismatch distort
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (netlists with junction areas and estimated wire loads, no layout), in `signoff run signoff/rubec.toml` on commit c7b85f2. Nothing is extracted yet, and the model is not built. The datasheet (doc/datasheet.md) gives each figure at every corner.
+
+| Row | Limit | Worst | Corner | From |
+|---|---|---|---|---|
+| gain_min | ≥ 0.97 | 1.0000 | slow_hot | schematic |
+| gain_max | ≤ 1.03 | 1.0004 | fast_cold | schematic |
+| x_swing | ≤ 200 mV | 57.6 mV | slow_hot | schematic |
+| inl | ≤ 0.5 % FS | 0.285 % FS | slow_cold | schematic |
+| bandwidth | ≥ 10 MHz | 46.0 MHz | slow_hot | schematic |
+| trimmed_offset | ≤ 50 nA | 14.6 nA | fast_cold, sample 8 of 10 | schematic |
+| noise | ≤ 0.6 mV | 0.538 mV | fast_cold | schematic, .noise estimate |
+| power | ≤ 230 µW | 163.2 µW | tt | schematic |
+| bias_startup | 2.5 to 10 µA | 4.05 µA | slow_cold, 100 ns ramp | schematic |
+| comparator_offset_sigma | ≤ 5 mV | 4.20 mV | slow_hot, 20 samples | schematic |
+| trim_range | ≥ 0.75 µA | 0.769 µA | tt | schematic |
+| trim_step | ≤ 25 nA | 24.70 nA | tt | schematic |
+| function_tt | ≤ 20 % FS | 9.23 % FS | tt | schematic, whole circuit with its logic |
+| function | ≤ 20 % FS | 10.21 % FS | fast_cold | schematic, whole circuit with its logic |
+| model_agreement | ≤ 1 % FS | not measured | | the model is not built yet |
+| logic_failures, logic_checks, logic_reset | 0, ≥ 64, 0 | not measured | | the Icarus bench and reset test are not built yet |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0 ns, ≥ 0 ns | not measured | | the flow is not built yet |
+| untrimmed_offset_sigma (stretch) | ≤ 100 nA | 225 nA, unmet | fast_cold, 10 samples | schematic |
+| dynamic_range (stretch) | ≥ 62 dB | not measured | | the model is not built yet |
+
+The run ends in `SIGNOFF OPEN`: every row that is not met stands in `signoff/pending`, each because its part is not built yet, and that list also names the parts still to come (the model, the logic's Icarus bench and reset test, the flow, the drawn conveyor and DAC, and the four planted faults). The stretch row for the untrimmed offset is missed, at 189 nA sigma at tt, because IQ was raised to 1.5 IB to hold the amplitude-dependent lag. It gates nothing and the trim absorbs it.
 
 ## Running it
 
@@ -42,7 +66,7 @@ make test
 
 CI runs `.ci/run`, which installs what it needs, runs `make test`, prints `signoff/pending` and then `signoff run signoff/rubec.toml`. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`.
 
-CPU_TIME
+The top bench, which runs the whole circuit with its logic through power-up, the trim, the offset integration and the three windows (56.8 µs of transient), took 432 s at tt in that signoff run, single-threaded, with seven other runs beside it on an 8-core machine. Its runs at the other corners took 420 to 520 s, and 707 s at slow_cold. The whole `signoff run` took 44 minutes on 8 cores, 34 of its runs being the top bench.
 
 ## Logic ports
 
@@ -64,7 +88,7 @@ The window that the integrator sees runs from the reset switch opening to the AD
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit a cell, and the assemblies rubec_column and rubec_top. `rubec_dac.sp` is typed out by `spice/rubec_dac.py`; the others are written by hand |
+| spice/ | one subcircuit a cell, and the assemblies rubec_column and rubec_top. `rubec_dac.sp` is typed out by `spice/rubec_dac.py`, which is the file to edit |
 | rtl/ | the trim logic and its d_cosim wrapper |
 | benches/ | ngspice decks for every row, the bench loads and the logic's co-simulation subcircuit |
 | rubec/ | the error budget and the benches' measurement scripts |

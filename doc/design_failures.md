@@ -25,3 +25,8 @@ Each note gives what failed while building the first cut, its cause and the fix.
 - **`.noise` after a control-block `save`** aborted with "no data saved". Fix: the noise analysis runs first.
 - **`$ROOT` in a bare ngspice run.** Outside signoff, `$ROOT` in d_cosim's sim_args is lowered to `$root` and Icarus cannot open the file, yet the run goes on with every logic output at 0 and exits 0. Fix: signoff substitutes the path itself; a bare run needs a link named `$root` in its folder.
 - **d_cosim delay of 10 ps** gave "impossible delay" warnings. Fix: 100 ps.
+
+## Whole circuit
+
+- **Untrimmed offset read as -676 nA.** The first top run measured the MSB step at code 32 as -676 nA, while the trimmed circuit at the same code read +10 nA. Cause: the DAC's reference, 0.4 uA into about 5 pF of unit gates, had not settled when the trim began 6.5 us after power-up (its code-32 current was 384 nA off at 8 us). A reference at four times the current with matching mirror fingers still took about 10 us, so the circuit was kept and the start-up sequence changed. Fix: rst_n is released 20 us after power-up, which the datasheet states, and the trim's first step now reads +6 nA at tt.
+- **Edges measured against a supply of zero.** The top bench first normalised the reset gate to v(vdd), which is zero at the start of the power-up ramp, so every measure failed with a division error. Fix: the edges are read against VDD measured once it is up.
