@@ -33,7 +33,7 @@ The supplies come up first. The startup bench finds the bias reference at 4.05 t
 
 ## Normal operation
 
-In normal mode int_rst is the inverse of win through gates, so the window follows win without a clock edge. The window that the integrator sees opens when the reset switch's gate falls and closes when the ADC's switch opens. Hold win high until the ADC has sampled, with margin, because the reset closes one shifter delay after win falls. The top bench holds win 121 ns and opens the ADC 100 ns after the reset gate falls.
+In normal mode int_rst is the inverse of win through gates, so the window follows win without a clock edge. The window that the integrator sees opens when the reset switch's gate falls and closes when the ADC's switch opens. Hold win high until the ADC has sampled, with margin, because the reset closes one shifter delay after win falls. The top bench holds win 121 ns and opens the ADC at a fixed time, placed for the tt delay, so the window the integrator saw was 100.2 ns at tt, 99.2 ns at the slow corners and 100.5 ns at fast_cold. Each bench measures that window between the reset gate and the ADC gate and uses it in the ideal output.
 
 | Timing, top bench | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
