@@ -1,4 +1,5 @@
 import re
+import runpy
 from pathlib import Path
 
 ROOT = Path(__file__).parent.parent
@@ -30,3 +31,11 @@ def test_hv_lengths_on_the_supply():
     for path in sorted((ROOT / "spice").glob("rubec_*.sp")):
         for kind, length in re.findall(r"(?im)^x\S*\s.*\bsg13_hv_(nmos|pmos)\s+w=\S+\s+l=([\d.]+)u", path.read_text()):
             assert float(length) >= (0.6 if kind == "nmos" else 0.5), f"{path.name}: {kind} l={length}u"
+
+
+def test_committed_dac_netlist_is_the_generated_one():
+    script = ROOT / "spice" / "rubec_dac.py"
+    netlist = runpy.run_path(str(script))["netlist"]()
+    assert (ROOT / "spice" / "rubec_dac.sp").read_text() == netlist
+    assert sum(line.startswith("XU") and line.endswith(" rubec_dac_unit") for line in netlist.split("\n")) == 63
+    assert sum(line.startswith("XMS") for line in netlist.split("\n")) == 32

@@ -20,12 +20,3 @@ def test_inputs_run_from_minus_to_plus_ten_microamps():
 def test_committed_stimulus_is_the_generated_one():
     assert (BENCHES / "inl_stimulus.sp").read_text() == stimulus()
 
-
-def test_committed_dac_netlist_is_the_generated_one():
-    import runpy
-
-    script = BENCHES.parent / "spice" / "rubec_dac.py"
-    netlist = runpy.run_path(str(script))["netlist"]()
-    assert (BENCHES.parent / "spice" / "rubec_dac.sp").read_text() == netlist
-    assert sum(line.startswith("XU") and line.endswith(" rubec_dac_unit") for line in netlist.split("\n")) == 63
-    assert sum(line.startswith("XMS") for line in netlist.split("\n")) == 32
