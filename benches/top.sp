@@ -67,7 +67,7 @@ xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cm
 
 .tran 1n 56.8u
 .control
-save v(vdd) v(vddl) v(vout) v(hold) v(vref) v(cm) v(samp) v(xtop.xcol.rst) v(xtop.xcol.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(done)
+save v(vdd) v(vddl) v(win) v(vout) v(hold) v(vref) v(cm) v(samp) v(xtop.xcol.rst) v(xtop.xcol.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(done)
 run
 
 * edges at half of the supply, read once it is up
@@ -119,7 +119,9 @@ meas tran vhold_w1 find v(hold) at=55.75u
 meas tran vhold_w2 find v(hold) at=56.5u
 meas tran vref_w find v(vref) at=56.5u
 meas tran t_close_w1 when gate=0.5 rise=1 td=55.65u
-let win_delay_ns = (t_open_w1 - 55.6005u) * 1e9
+let winlevel = v(win) / vddl_end
+meas tran t_win_w1 when winlevel=0.5 rise=1 td=55.5u
+let win_delay_ns = (t_open_w1 - t_win_w1) * 1e9
 let reset_margin_ns = (t_close_w1 - t_adc_w1) * 1e9
 let window0 = t_adc_w0 - t_open_w0
 let window1 = t_adc_w1 - t_open_w1
