@@ -5,7 +5,7 @@ BENCH ?= top
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl stimulus test budget main bench signoff pending clean
+.PHONY: all rtl stimulus test budget main bench signoff crossings pending clean
 
 all: rtl
 
@@ -33,6 +33,10 @@ bench: rtl
 
 signoff: rtl
 	signoff run $(CONFIG) -j $(JOBS)
+
+# every short bench once at the crossings of the ranges, outside CI (a few minutes on 8 cores)
+crossings: rtl
+	signoff run sweeps/crossings.toml -j $(JOBS) --out build/crossings
 
 pending:
 	@cat signoff/pending

@@ -5,12 +5,12 @@
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddl vddl 0 pwl(0 0 1u {vddl})
 
-* references and bitline model
-vy vyb 0 1.5
+* references and bitline model, ramped with the supplies
+vy vyb 0 pwl(0 0 1u 1.5)
 ry vyb y 100
-vref vrefb 0 1.5
+vref vrefb 0 pwl(0 0 1u 1.5)
 rref vrefb vref 100
-vcmp vcmpb 0 1.48
+vcmp vcmpb 0 pwl(0 0 1u 1.48)
 rcmp vcmpb vcmp 100
 rbl x vyb 10meg
 cbl x vyb 0.5p
@@ -34,14 +34,15 @@ xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cm
 .include adc_load.sp
 .include trim_io.sp
 
-.tran 10n 12u
+* read after the DAC's reference has settled, about 20 us after power-up
+.tran 10n 42u 0 50n
 .control
 save i(vdd) i(vddl) v(vdd) v(vddl)
 run
-meas tran idd avg i(vdd) from=10u to=12u
-meas tran iddl avg i(vddl) from=10u to=12u
-meas tran vdd_rest avg v(vdd) from=10u to=12u
-meas tran vddl_rest avg v(vddl) from=10u to=12u
+meas tran idd avg i(vdd) from=40u to=42u
+meas tran iddl avg i(vddl) from=40u to=42u
+meas tran vdd_rest avg v(vdd) from=40u to=42u
+meas tran vddl_rest avg v(vddl) from=40u to=42u
 let pq_uw = -(idd * vdd_rest + iddl * vddl_rest) * 1e6
 let idd_ua = -idd * 1e6
 let iddl_ua = -iddl * 1e6

@@ -7,12 +7,15 @@
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddl vddl 0 pwl(0 0 1u {vddl})
 
-* references
-vy vyb 0 1.5
+* references, ramped with the supplies
+* At t = 0 every source is at zero, so the operating point is that of a dead circuit and
+* converges without gmin stepping. References held at 1.5 V over a dead supply forward-bias
+* the wells and leave the unpowered latches and the ADC's hold node to gmin.
+vy vyb 0 pwl(0 0 1u 1.5)
 ry vyb y 100
-vref vrefb 0 1.5
+vref vrefb 0 pwl(0 0 1u 1.5)
 rref vrefb vref 100
-vcmp vcmpb 0 1.48
+vcmp vcmpb 0 pwl(0 0 1u 1.48)
 rcmp vcmpb vcmp 100
 
 * bitline model, returned to VY, stepping at each window's start
@@ -65,7 +68,8 @@ xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cm
 .include node_cap.sp
 .include trim_io.sp
 
-.tran 1n 56.8u
+* A 10 ns step cap gave the same figures as 1 ns at every corner in 40 % of the time.
+.tran 1n 56.8u 0 10n
 .control
 save v(vdd) v(vddl) v(win) v(vout) v(hold) v(vref) v(cm) v(samp) v(xtop.xcol.rst) v(xtop.xcol.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(done)
 run
