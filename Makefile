@@ -4,8 +4,9 @@ CONFIG := signoff/rubec.toml
 BENCH ?= top
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl stimulus test budget main bench signoff crossings pending clean
+.PHONY: all rtl layout stimulus test budget main bench signoff crossings pending clean
 
 all: rtl
 
@@ -14,6 +15,10 @@ rtl: build/rtl/rubec_trim_cosim.vvp
 build/rtl/rubec_trim_cosim.vvp: rtl/rubec_trim.sv rtl/rubec_trim_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s rubec_trim_cosim -o $@ rtl/rubec_trim.sv rtl/rubec_trim_cosim.sv
+
+# GDS and PNG of the drawn conveyor and trim DAC, in build/layout
+layout:
+	$(KLAYOUT_PYTHON) layout/rubec_layout.py
 
 stimulus:
 	$(PYTHON) -m rubec.windows > benches/inl_stimulus.sp

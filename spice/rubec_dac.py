@@ -70,7 +70,7 @@ def netlist():
         lines.append(f"* group {bit}, {2 ** bit} unit{'s' if bit else ''}")
         lines += [f"XU{bit}_{unit} VDD PG OUT DUMP D{bit} D{bit}B rubec_dac_unit" for unit in range(2 ** bit)]
         lines.append("")
-    lines += ["* wiring estimates", "CW1 OUT VSS 10f", "CW2 DUMP VSS 10f", "", ".ends rubec_dac"]
+    lines.append(".ends rubec_dac")
     return "\n".join(lines) + "\n"
 
 
