@@ -17,8 +17,10 @@ cbl x vys 0.5p
 xbias vdd vss ib1 ib2 rubec_bias
 xdut vdd vss y x z ib1 rubec_ccii
 
-* DAC bias input stand-in
-xdac ib2 ib2 vdd vdd sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* trim DAC on X at code 32
+xdac vdd vss x ib2 dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dlo rubec_dac
+vdhi dhi 0 {vdd}
+vdlo dlo 0 0
 
 * Z held at VREF, Iz is the current into Z
 vzs z vref 0
