@@ -25,7 +25,7 @@ vdlo dlo 0 0
 * Z held at VREF, Iz is the current into Z
 vzs z vref 0
 
-.save v(x) i(vzs) @n.xdut.xmn3a.nsg13_hv_nmos[ids] @n.xdut.xmn3b.nsg13_hv_nmos[ids] @n.xdut.xmn3c.nsg13_hv_nmos[ids]
+.save v(x) i(vzs)
 
 .control
 dc ibl -10u 10u 1u
@@ -40,15 +40,9 @@ let gain_min = min(vecmin(gneg), vecmin(gpos))
 let gain_max = max(vecmax(gneg), vecmax(gpos))
 let x_pp_mv = (vecmax(v(x)) - vecmin(v(x))) * 1e3
 
-* quiescent current of the three NMOS follower units
-let follower = @n.xdut.xmn3a.nsg13_hv_nmos[ids] + @n.xdut.xmn3b.nsg13_hv_nmos[ids]
-let follower = follower + @n.xdut.xmn3c.nsg13_hv_nmos[ids]
-let iq_ua = follower[10] * 1e6
-
 echo "gain_min = $&gain_min"
 echo "gain_max = $&gain_max"
 echo "x_pp_mv = $&x_pp_mv"
-echo "iq_ua = $&iq_ua"
 .endc
 
 .end
