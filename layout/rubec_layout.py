@@ -292,17 +292,20 @@ class Array:
     gates in private take a stub level of their own row, because they differ from row to row.
     Dummies tie to Metal3 rail lines, never to a channel, so that a channel only carries nets of
     real devices. Tap rows across the array keep every device within the latch-up distance of a tie.
+    Straps are stacked bottom up as listed in straps, and each entry that names the rail draws a
+    shield track to the spine.
     """
 
-    def __init__(self, grid, pitch, lines, private, rails, tap, rail):
+    def __init__(self, grid, pitch, lines, private, rails, tap, rail, straps=None):
         self.grid, self.pitch, self.lines, self.private, self.rails = grid, pitch, lines, private, rails
         self.tap, self.rail = tap, rail
+        self.order = straps or list(lines)
 
     def thickness(self):
         return PTAP_WIDTH if self.tap == "ptap1" else NTAP_WIDTH
 
     def straps(self):
-        return len(self.lines) * TRACK_PITCH + 1.0 if self.lines else 0.0
+        return len(self.order) * TRACK_PITCH + 1.0 if self.lines else 0.0
 
     def width(self):
         return self.columns() * self.pitch - UNIT_GAP + 0.6 + 2 * (RING_MARGIN + self.thickness())
@@ -409,8 +412,12 @@ class Array:
                 canvas.rect(PSD, left - 0.3, low, left + self.columns() * self.pitch - UNIT_GAP + 0.3, high)
 
         # column lines, their straps and the rails
-        strap = {net: y + 0.5 + n * TRACK_PITCH for n, net in enumerate(self.lines)}
+        heights = [(net, y + 0.5 + n * TRACK_PITCH) for n, net in enumerate(self.order)]
+        strap = {net: height for net, height in heights if net != self.rail}
         columns = range(self.columns())
+        for net, height in heights:
+            if net == self.rail:
+                spine.track(canvas, net, left + min(self.lines.values()) - 0.5, height)
         for net, offset in self.lines.items():
             xs = [left + column * self.pitch + offset for column in columns]
             for line in xs:
@@ -596,7 +603,8 @@ DAC_GROUPS = [
 
 DAC_BITS = 6
 DAC_COLUMNS = 4
-DAC_SPINE = [["VSS", "VDD"], ["OUT"], ["DUMP"], ["PG"], ["NB"], ["MID", "IB"]]
+# PG runs between the supplies and the bias nets, away from NB and from the moving DUMP
+DAC_SPINE = [["OUT"], ["DUMP"], ["VSS", "VDD"], ["PG"], ["MID", "IB"], ["NB"]]
 DAC_PORTS = ["VDD", "VSS", "OUT", "IB"]
 
 
@@ -665,7 +673,7 @@ def source_cell(kind, bit=None):
     switch_x = array_unit("source", ["VDD"] * 2, ["PG"]).width() + UNIT_GAP
     if kind == "unit":
         return [(0.0, array_unit("source", ["VDD", ".S"], ["PG"])),
-                (switch_x, array_unit("switch", ["OUT", ".S", "DUMP"], [f"D{bit}B", f"D{bit}"]))]
+                (switch_x, array_unit("switch", ["DUMP", ".S", "OUT"], [f"D{bit}", f"D{bit}B"]))]
     switch = (switch_x, array_unit("switch", ["VDD"] * 3, ["VDD"] * 2, dummy=True))
     if kind == "dummy":
         return [(0.0, array_unit("source", ["VDD"] * 2, ["VDD"], dummy=True)), switch]
@@ -693,12 +701,21 @@ def source_array():
     switch_x = probe[1][0]
     source_width = switch_x - UNIT_GAP
     lines = {}
-    for bit in range(DAC_BITS):
-        for n, net in enumerate((f"D{bit}", f"D{bit}B")):
-            lines[net] = source_width - 1.5 - SPINE_PITCH * (2 * bit + n)
+    # Every stub runs beside its unit's long PG gate on the way to its line, so the groups with
+    # the most units take the lines nearest the switch.
+    for bit in reversed(range(DAC_BITS)):
+        for net in (f"D{bit}", f"D{bit}B"):
+            lines[net] = source_width - 1.5 - SPINE_PITCH * len(lines)
     private = set(lines)
-    lines = {"OUT": switch_x - 0.35, "DUMP": switch_x + probe[1][1].width() + 0.35, "PG": source_width / 2 + 0.5, **lines}
-    return Array(grid, pitch, lines, private, [2.0, switch_x + 1.0], "ntap1", "VDD")
+    # DUMP takes the side of the switch that faces the code lines, so that no code stub crosses OUT.
+    lines = {"OUT": switch_x + probe[1][1].width() + 0.35, "DUMP": switch_x - 0.35, "PG": source_width / 2 + 0.5, **lines}
+
+    # PG is a high-impedance node shared by every unit gate, and a code edge coupled into it
+    # lingers for microseconds. VDD rails flank the code lines and VDD tracks flank the PG strap.
+    straps = ["OUT", "DUMP", "VDD", "PG", "VDD"] + [net for net in lines if net in private]
+    codes = [lines[net] for net in private]
+    shields = [min(codes) - 0.67, max(codes) + 0.67]
+    return Array(grid, pitch, lines, private, [2.0, *shields, switch_x + 1.0], "ntap1", "VDD", straps)
 
 
 def sink_array():
@@ -715,8 +732,10 @@ def sink_array():
     for row in (10, 8):
         grid.insert(row, TAP)
     width = unit.width()
-    lines = {"OUT": width - 0.5, "NB": width / 2 + 0.5, "PG": width / 2 + 1.3}
-    return Array(grid, pitch, lines, set(), [2.0], "ptap1", "VSS")
+    # a VSS rail and VSS tracks keep the two mirror gates NB and PG apart, and NB off OUT
+    lines = {"OUT": width - 0.5, "NB": width / 2 + 0.5, "PG": width / 2 + 2.1}
+    straps = ["OUT", "VSS", "NB", "VSS", "PG"]
+    return Array(grid, pitch, lines, set(), [2.0, width / 2 + 1.3], "ptap1", "VSS", straps)
 
 
 def dummy_size(devices, row):

@@ -8,6 +8,8 @@ Each note gives what failed while building the first cut, its cause and the fix.
 - **IB sink near triode at slow_cold.** Node B sat at 0.235 V because MP2's Vsg is 1.26 V there with its bulk on VDD, leaving the sink 49 mV from triode. Fix: the sink went from W/L 2.5 to 10.
 - **NMOS mirror margin at IQ + 10 uA.** Only 55 mV was left above Vdsat. Fix: the vbn diode went from L = 4 um to 6 um, which lowers the cascode bias.
 - **Start-up pull-up current.** The always-on pull-up drew 1.6 uA at fast_cold. Fix: L from 40 um to 100 um, now 0.64 uA.
+- **Noise over the limit at ff, 85 C, 3.6 V.** The noise bench gave 0.610 mV there with bcs passives, against 0.6 mV (0.587 mV at 3.0 V and 0.577 mV at ss, 85 C, 3.0 V with bcs passives). Cause: the four mirror devices make 95 % of the noise, and there IB is a third higher than at tt, IQ/IB climbs from 1.45 to 1.60 because the followers' drains follow VDD, and the bcs MIM leaves the node at 1.07 pF. The budget had held IB and the node at their typical values. Fix: the budget carries each corner's IB, IQ/IB and MIM and picks the mirror beta and cascode bias from them. The mirrors went from W/L 33 and 10 to 18 and 5.8 at the same 40 um2 (PMOS 36/1.1 um to 27/1.5 um, NMOS 20/2 um to 15/2.6 um), so their gm/Id there falls from 10 to about 8, and the cascode diodes went from 1/3 um and 0.6/6 um to 1/4 um and 0.6/7 um to keep about 0.1 V above Vdsat on the mirror devices at IQ + 10 uA at slow_cold. The schematic then gave 0.549 mV at that corner. The price is INL (0.285 to 0.350 % FS at slow_cold) and bandwidth (44 to 34 MHz at slow_cold with the DAC on X).
+- **The dc and ac benches missed the DAC.** Both loaded X with a diode standing in for the DAC's bias input, so the DAC's 95 drains were not on X. Fix: rubec_dac at code 32 on X, as in the noise bench. With the first-cut conveyor this took the bandwidth at tt from 54.3 to 51.5 MHz and left gain and X movement unchanged.
 
 ## DAC, integrator and ADC load
 
@@ -15,6 +17,8 @@ Each note gives what failed while building the first cut, its cause and the fix.
 - **Dummies drew charge from the wrong side.** Dummies that turned on while the main switch was still closing took their charge from IN. Fix: their gates are driven through a two-inverter delay.
 - **A node named GND.** A dummy-gate node named GND was tied to ground by ngspice without a message. Fix: renamed.
 - **Double wiring estimate on VOUT.** The column carried 20 fF on VOUT that repeated the Z wiring estimate inside rubec_integ, so the node came to 1.270 pF. Fix: the column's copy was removed.
+- **Code edges coupled into the DAC's mirror gate.** With the first drawing the trimmed offset came to 26.7 nA at tt on the extracted DAC against 8.1 nA on the schematic. Cause: PG, the gate line that all 63 source units share, is a high-impedance node, and the code stubs ran beside it and the NB strap ran next to it, so each code step kicked PG and the kick lingered for microseconds while the SAR read the next bit. Fix: the layout script stacks the straps with PG between VDD tracks, flanks the code lines with VDD rails, keeps NB and PG apart by VSS tracks in the sink array, and turns the switches so that DUMP faces the code lines and no stub crosses OUT. Each code line now couples at most 1.9 fF to PG.
+- **A reset too slow for a short reset.** The first-cut reset switch (NMOS 0.5/0.6 um, PMOS 0.8/0.5 um) had a time constant near 10 ns at tt, so a 25 ns reset after a full-scale window would leave about e^-2.5, 8 %, of the swing (estimated from that time constant, not run). Fix: the NMOS, which carries the current near VREF, went to 3/0.6 um (1.2 kOhm at tt, 2.1 kOhm at slow_hot), and the PMOS to 8.5/0.5 um so its overlap charge cancels the NMOS channel charge. Half-size dummies were tried and dropped: a dummy is on while the switch is open and loses its channel partway through the swing, which took 8 fF off the node below about 1.3 V and cost about 0.3 % FS of INL. The MIM went from 27.44 to 27.38 um square for the switch's added junctions.
 
 ## Benches and tools
 
@@ -29,4 +33,5 @@ Each note gives what failed while building the first cut, its cause and the fix.
 ## Whole circuit
 
 - **Untrimmed offset read as -676 nA.** The first top run measured the MSB step at code 32 as -676 nA, while the trimmed circuit at the same code read +10 nA. Cause: the DAC's reference, 0.4 uA into about 5 pF of unit gates, had not settled when the trim began 6.5 us after power-up (its code-32 current was 384 nA off at 8 us). A reference at four times the current with matching mirror fingers still took about 10 us, so the circuit was kept and the start-up sequence changed. Fix: rst_n is released 20 us after power-up, which the datasheet states, and the trim's first step now reads +6 nA at tt.
+- **Operating point by gmin stepping.** At tt the top bench's operating point needed dynamic gmin stepping. Cause: the bench held VY, VREF and VCMP at their levels while both supplies were still at zero at t = 0, which forward-biased the wells and left the unpowered latches and the ADC's hold node to gmin. Fix: the references ramp with the supplies, so at t = 0 every node sits at zero and the operating point converges directly at every corner.
 - **Edges measured against a supply of zero.** The top bench first normalised the reset gate to v(vdd), which is zero at the start of the power-up ramp, so every measure failed with a division error. Fix: the edges are read against VDD measured once it is up.
