@@ -4,6 +4,7 @@ import argparse
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 CORNERS = ("ss_cold_3v6", "ff_hot_3v0", "ff_hot_3v6", "ss_bcs_hot", "ss_bcs_cold", "ff_wcs_hot", "ff_wcs_cold")
@@ -46,10 +47,20 @@ def cell(numbers):
     return " / ".join(f"{number:.5g}" for number in numbers)
 
 
-def table(values, netlists, commit):
+def drawn_cells(config):
+    """The cells that the sweep simulates from their extracted layout."""
+    with open(config, "rb") as stream:
+        cells = tomllib.load(stream).get("cell", [])
+    return [entry["name"] for entry in cells if "layout" in entry]
+
+
+def table(values, netlists, commit, drawn):
+    extracted = ", ".join(drawn) if drawn else "none"
     lines = [
         BEGIN,
-        f"`make crossings` on commit {commit}, netlists as signoff reports them: {', '.join(sorted(netlists))}.",
+        f"`make crossings` on commit {commit}. Cells simulated from their extracted layout (capacitance only), "
+        f"as the sweep's configuration sets: {extracted}; the others from their schematics. "
+        f"The netlist column of signoff's values reads: {', '.join(sorted(netlists))}.",
         "",
         "| Figure | Limit | " + " | ".join(CORNERS) + " |",
         "|---|---|" + "---|" * len(CORNERS),
@@ -65,12 +76,13 @@ def main(argv=None):
     parser.add_argument("values", type=Path, nargs="?", default=Path("build/crossings/spec/values.csv"))
     parser.add_argument("--commit", required=True)
     parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.md"))
+    parser.add_argument("--config", type=Path, default=Path("sweeps/crossings.toml"))
     args = parser.parse_args(argv)
     text = args.datasheet.read_text()
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
     if not pattern.search(text):
         sys.exit(f"{args.datasheet}: no crossings table to replace")
-    args.datasheet.write_text(pattern.sub(lambda _: table(*read_values(args.values), args.commit), text))
+    args.datasheet.write_text(pattern.sub(lambda _: table(*read_values(args.values), args.commit, drawn_cells(args.config)), text))
 
 
 if __name__ == "__main__":

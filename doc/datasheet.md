@@ -63,6 +63,31 @@ At tt alone: quiescent power 163.2 µW (49.4 µA from VDD, 1.7 nA from VDDL, log
 
 The end-of-window error is mostly the conveyor's lag (about 5 % of the charge is still on the mirror gates and the bitline capacitance when the window closes) and the capacitance that the node copy does not hold (Z output, wiring, switch junctions and comparator input, about 5 % of the node). The ideal output uses the copy's C, so both count as conveyor error here.
 
+## Crossings of the ranges
+
+Each block's shortest bench ran once at the crossings that the specification's ranges allow beyond the four locked corners: slow and cold at 3.6 V, fast and hot at 3.0 V and 3.6 V, and passives against transistors. The rows are those of the locked limits of the same figure. Every crossing met its row; the DAC's range and step are binding at tt only, because they scale with the bias as the offset does, and are shown for reading. Noise at ff, 85 C, 3.6 V stays a row of signoff/rubec_crossings.toml, run in CI.
+
+<!-- crossings: typed by python3 doc/crossings_table.py; edit the script, not the table -->
+`make crossings` on commit a68ee95. Cells simulated from their extracted layout (capacitance only), as the sweep's configuration sets: rubec_ccii, rubec_dac; the others from their schematics. The netlist column of signoff's values reads: schematic.
+
+| Figure | Limit | ss_cold_3v6 | ff_hot_3v0 | ff_hot_3v6 | ss_bcs_hot | ss_bcs_cold | ff_wcs_hot | ff_wcs_cold |
+|---|---|---|---|---|---|---|---|---|
+| DC gain, least | ≥ 0.97 | 1 | 0.99994 | 1 | 0.99992 | 0.99996 | 1 | 1.0001 |
+| DC gain, greatest | ≤ 1.03 | 1.0002 | 1.0001 | 1.0001 | 1 | 1.0001 | 1.0002 | 1.0003 |
+| X movement (mV p-p) | ≤ 200 | 53.822 | 44.923 | 41.801 | 46.915 | 46.404 | 51.534 | 48.964 |
+| Bandwidth (MHz) | ≥ 10 | 36.15 | 41.77 | 44.87 | 40.657 | 41.283 | 37.291 | 39.183 |
+| INL (% FS) | ≤ 0.5 | 0.17059 | 0.19861 | 0.1189 | 0.28903 | 0.28402 | 0.15752 | 0.16744 |
+| Noise, .noise estimate (mV rms) | ≤ 0.6 | 0.34528 | 0.53025 | 0.54862 | 0.51999 | 0.45207 | 0.40889 | 0.36119 |
+| Bias after 100 ns / 1 ms ramps (µA) | 2.5 to 10 | 4.1173 / 4.1173 | 6.3621 / 6.3621 | 6.4482 / 6.4482 | 6.654 / 6.654 | 5.5259 / 5.5259 | 4.7471 / 4.7471 | 3.9617 / 3.9617 |
+| Comparator offset sigma, 20 samples (mV) | ≤ 5 | 3.8195 | 4.2407 | 3.8754 | 4.2026 | 4.1243 | 3.8753 | 3.7956 |
+| DAC code-32 settling at the MSB step, 1 µs / 1 ms ramps (nA) | ≤ 5 | 1.8286 / 0.6213 | 0.58299 / 5e-06 | 0.48795 / 0.84187 | 0.7673 / 3e-06 | 0.3847 / 0 | 2.0232 / 0.72409 | 1.1933 / 0.71114 |
+| DAC range (µA) | ≥ 0.75 at tt | 0.66192 | 0.95951 | 0.9872 | 0.99146 | 0.86501 | 0.73357 | 0.64964 |
+| DAC step (nA) | ≤ 25 at tt | 21.23 | 30.879 | 31.667 | 31.925 | 27.848 | 23.506 | 20.805 |
+| Trimmed offset, nominal (nA) | ≤ 50 | 10.38 | 6.1926 | 16.929 | 4.9556 | 5.8678 | 11.354 | 13.239 |
+| End-of-window error after trim (% FS) | ≤ 20 | 9.7154 | 11.285 | 11.316 | 10.827 | 10.667 | 9.6062 | 9.6123 |
+| Window after window, worst error (% FS) | ≤ 0.5 | 0.04125 | 0.1705 | 0.14175 | 0.10612 | 0.054875 | 0.07125 | 0.042375 |
+<!-- end of crossings -->
+
 ## Against the budget
 
 | Quantity | Budget at tt | Schematic at tt |
