@@ -34,4 +34,5 @@ Each note gives what failed while building the first cut, its cause and the fix.
 
 - **Untrimmed offset read as -676 nA.** The first top run measured the MSB step at code 32 as -676 nA, while the trimmed circuit at the same code read +10 nA. Cause: the DAC's reference, 0.4 uA into about 5 pF of unit gates, had not settled when the trim began 6.5 us after power-up (its code-32 current was 384 nA off at 8 us). A reference at four times the current with matching mirror fingers still took about 10 us, so the circuit was kept and the start-up sequence changed. Fix: rst_n is released 20 us after power-up, which the datasheet states, and the trim's first step now reads +6 nA at tt.
 - **Operating point by gmin stepping.** At tt the top bench's operating point needed dynamic gmin stepping. Cause: the bench held VY, VREF and VCMP at their levels while both supplies were still at zero at t = 0, which forward-biased the wells and left the unpowered latches and the ADC's hold node to gmin. Fix: the references ramp with the supplies, so at t = 0 every node sits at zero and the operating point converges directly at every corner.
+- **No solution during power-up at fast_cold.** With the extracted conveyor the top bench stopped at 0.50 us of the fast_cold run with "timestep too small", at VDD 1.8 V. Cause: the level shifters' cross-coupled latches sit balanced while both supplies ramp, until VDDL lifts their inputs, and there the circuit matrix is near singular; the D lines then snap by 2.2 V within a nanosecond. The mismatch samples at the same corner ran through. Fix: the top bench sets `.option rshunt=1e12`, a 1 TOhm shunt on every node, with which the run completes; at tt it moved the trimmed offset from 8.50 to 8.84 nA and the end-of-window error from 10.3375 to 10.3411 % FS.
 - **Edges measured against a supply of zero.** The top bench first normalised the reset gate to v(vdd), which is zero at the start of the power-up ramp, so every measure failed with a division error. Fix: the edges are read against VDD measured once it is up.
