@@ -1,7 +1,7 @@
 RUBEC design review
 ===================
 
-The plan was reviewed against the specification before design work, by hand arithmetic and without simulation. Each finding below changed the plan. The last column names the test or run in this repository that shows the case, or says plainly that its part is not built yet.
+The plan was reviewed against the specification before design work, by hand arithmetic and without simulation. Each finding below changed the plan. The last column names the test or run in this repository that shows the case, or says plainly that its part is not built yet. Its figures come from the signoff run on 4fd7647 that the README names, with the conveyor and the DAC extracted, unless a figure says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed against the specification before design work, by hand arit
      - Level shifters with their gates at Y put MN1's source near 0.7 V and MN3's at X = 1.5 V, both bulks on VSS. Body effect lifts MN3's threshold by about 0.16 V, so IQ falls to 0.1 to 0.3 of IB, the X pole with 0.5 pF drops near 5 MHz and X moves about 240 mV.
      - Blocks bandwidth and x_swing at every corner
      - MN1 and MP2 are diode-connected with their sources at Y, fed by IB sources, so each follower and its shifter sit at nearly the same source voltage and the body effect cancels.
-     - dc bench prints iq_ua at every corner (5.4 to 8.7 uA, schematic); x_swing at most 57.6 mV and bandwidth at least 46 MHz at all four corners in ``signoff run``.
+     - x_swing at most 58.3 mV and bandwidth at least 33.3 MHz at all four corners in ``signoff run`` (dc and ac benches, extracted).
    * - 2
      - An NMOS-only ADC switch cuts off near VOUT = 1.8 V at slow_cold, so from about -4 uA the 50 fF is left behind (1.1 to 1.6 % FS of INL), and a 0 uA window after a -8 uA one starts 25 mV off because the ADC capacitor is never reset.
      - Blocks inl at the slow corners, function and model_agreement
      - The ADC load is an hv transmission gate, closed from the start of each reset to the end of the window, and INL is read from the ADC capacitor after it opens.
-     - inl bench at slow_cold (0.285 % FS, schematic); top bench windows in the order -8, 0, +8 uA, where the 0 uA window reads within 0.5 % FS at every corner.
+     - inl bench at slow_cold (0.317 % FS, extracted); top bench windows in the order -8, 0, +8 uA; the recovery bench, whose 0 uA window after a +20 uA window changes by at most 0.056 % FS with a 25 ns reset.
    * - 3
      - When the current steps at the window's start each mirror side loses C times its change of Vgs, which grows on one side and shrinks on the other, so the lost charge is not a pure gain error (about 0.3 % FS of bow with 40 um^2 mirrors).
      - Blocks inl
      - The current steps at each window's start in the inl and top benches, and the error budget carries the lag that changes with amplitude as its own INL term.
-     - inl bench with stepped windows (at most 0.285 % FS); ``python3 -m rubec.budget`` lag term, which also picks IQ = 1.5 IB for it. The comparison against step runs at +-2 and +-8 uA comes with the model, not built yet.
+     - inl bench with stepped windows (at most 0.317 % FS, extracted); ``python3 -m rubec.budget`` lag term, which also picks IQ = 1.5 IB for it. The comparison against step runs at +-2 and +-8 uA comes with the model, not built yet.
    * - 4
      - A pointwise gain Iz/Ix counts offset at small inputs (a 1 % N/P difference gives 1.05 or 0.95 at +-1 uA), and a 10 MOhm bitline resistance returned to VSS adds 150 nA.
      - Blocks gain_min and gain_max, corrupts offset_raw_na
@@ -36,12 +36,12 @@ The plan was reviewed against the specification before design work, by hand arit
      - Keeping a bit while VOUT > VREF ends the search on the largest code whose net current is still negative, so the residual lies in (-25, 0] nA and the worst seed nears 42 nA at slow_hot.
      - Degrades the trimmed_offset margin
      - The comparator reference is VREF - 20 mV from the bench, half an LSB over 2 us, which centres the residual on zero.
-     - top bench at tt, slow_hot and fast_cold with 10 seeds each (worst 14.6 nA, schematic). The Icarus bench over many offsets is not built yet.
+     - top bench at tt, slow_hot and fast_cold with 10 seeds each (worst 11.1 nA, extracted). The Icarus bench over many offsets is not built yet.
    * - 6
      - At cap wcs the MIM alone is 1.375 pF and the node 1.48 pF, a gain of -15.5 % against 1.25 pF, so with the slow-corner lag the error reaches 20 to 21.5 % FS.
      - Blocks function at slow_hot and slow_cold
      - The MIM is sized so that the node totals 1.25 pF at tt with its loads, and the ideal output uses C measured in each deck from a bench current into a copy of the MIM and the ADC capacitor.
-     - top bench at slow_hot and slow_cold (8.1 and 7.9 % FS, cnode_pf printed, schematic).
+     - top bench at slow_hot and slow_cold (9.1 and 9.0 % FS, cnode_pf printed, extracted).
    * - 7
      - A model that leaves out the ADC's 50 fF, takes one time constant from the ac bench and ignores the skew of int_rst cannot agree within 1 % FS.
      - Blocks model_agreement
@@ -61,4 +61,64 @@ The plan was reviewed against the specification before design work, by hand arit
      - A user who holds win high for exactly 100 ns lets the reset close about 3 ns before the ADC switch opens, because the shifter's delays differ, and the ADC keeps only about 60 % of the output.
      - Degrades every windowed output in the user's hands
      - The port table states that win must stay high until the ADC switch has opened, with margin, and the top bench holds win 20 ns past the ADC opening. The datasheet gives the win-to-reset delay at each corner.
-     - top bench, which holds win 121 ns and prints win_delay_ns and reset_margin_ns (0.98 to 2.34 ns and 20.6 to 22.1 ns, schematic); the datasheet gives both at each corner.
+     - top bench, which holds win 121 ns and prints win_delay_ns and reset_margin_ns (1.02 to 2.38 ns and 20.65 to 22.10 ns, extracted); the datasheet gives both at each corner.
+
+Review of the first cut
+-----------------------
+
+The first cut (commit a8882fe) was reviewed as netlists and waveforms, with trial runs at corners beyond the locked four. Each case below has its fix and the run that shows it. Figures marked extracted come from runs with rubec_ccii and rubec_dac simulated from their extracted layout (capacitance only) and the other cells from their schematics; the signoff run named is the one that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - R1
+     - Noise at ff, 85 C, 3.6 V with bcs passives was 0.610 mV against 0.6 mV (0.587 mV at 3.0 V, 0.577 mV at ss, 85 C, 3.0 V with bcs passives), schematic, first cut. IB is a third above tt there, IQ/IB rises to 1.60 and the bcs MIM leaves the node at 1.07 pF.
+     - Binding row missed at an allowed corner
+     - The budget carries each corner's IB, IQ/IB and MIM. The mirrors went to W/L 18 and 5.8 at the same 40 um^2, so their gm/Id there falls from 10 to about 8, and the cascode diodes were lengthened to keep the mirrors' margin (doc/design_failures.md).
+     - ``make crossings`` on a68ee95: 0.549 mV at ff, 85 C, 3.6 V (extracted). Kept as the noise row of signoff/rubec_crossings.toml at ff, 85 C at 3.0 and 3.6 V and at ss, 85 C with bcs passives, run in CI.
+   * - R2
+     - The crossings of the ranges had not been run.
+     - Corners not closed
+     - Every short bench, the recovery bench and the top bench run once at seven crossings: ss, 0 C, 3.6 V; ff, 85 C at 3.0 and 3.6 V; ss MOS with bcs passives hot and cold; ff MOS with wcs passives hot and cold.
+     - ``make crossings`` on a68ee95 (sweeps/crossings.toml, about 25 minutes on 5 cores): every row met at every crossing (extracted); its table is in the datasheet. The DAC's range and step, binding at tt only, are printed there (0.650 to 0.991 uA, 20.8 to 31.9 nA).
+   * - R3
+     - The reset switch's time constant was about 10 ns at tt. Current during the reset parks VOUT off VREF, a short reset after a full-scale or overload window leaves a residue, and an ADC switch that closes after the reset opens shares its charge; no bench ran these and no rule was stated.
+     - Every windowed output in a controller's hands
+     - The reset NMOS went from 0.5/0.6 um to 3/0.6 um and the PMOS from 0.8/0.5 um to 8.5/0.5 um, so a 25 ns reset is eight time constants at slow_hot; the PMOS's overlap charge cancels the NMOS channel charge, and dummies were tried and dropped (doc/design_failures.md). The README's port table and the datasheet state the rules: current after the reset opens, a reset of at least 25 ns at every corner, the ADC switch closed before win rises.
+     - recovery bench, a row of signoff/rubec.toml at every corner: at most 0.056 % FS at the four corners and 0.171 % FS at ff, 85 C, 3.0 V in ``make crossings`` (extracted, limit 0.5 % FS). At tt it prints a park of -13.9 and +11.9 mV at +10 and -10 uA, a pedestal of 0.02 mV, and 4.0 % FS lost by an ADC switch that closes 10 ns after the reset opens.
+   * - R4
+     - rst_n was stated as 20 us after power-up, measured at tt with a 1 us ramp; on a 1 ms ramp the trim would run at a dead supply. The power bench averaged at 10 to 12 us, before the DAC's reference settles.
+     - Wrong figure, unclear rule
+     - The wait counts from VDD passing 3.0 V: the top bench releases rst_n 18.7 us after that, and the trim's MSB step integrates from 22.5 us. The power bench reads at 40 to 42 us.
+     - dac_settling row of signoff/rubec.toml, at every corner on 1 us and 1 ms ramps: at most 3.5 nA at slow_hot on a 1 us ramp (limit 5 nA, a fifth of an LSB; extracted DAC). power row: 164.5 uW at tt.
+   * - R5
+     - The dc and ac benches loaded X with the bitline model but not with the DAC's 95 drains.
+     - Benches missed a load
+     - rubec_dac at code 32 on X in both, as in the noise bench.
+     - dc and ac benches at every corner: gain 0.9999 to 1.0002, X movement at most 58.3 mV, bandwidth at least 33.3 MHz (extracted).
+   * - R6
+     - The datasheet said that the start-up pull-up carries nothing once the loop runs.
+     - Wrong statement
+     - The datasheet gives its current.
+     - startup bench, which prints pullup_ua: 0.64 uA at fast_cold, 3.6 V (schematic bias).
+   * - R7
+     - ``.tran 1n 56.8u`` made 1 ns the largest step, so a top run took 369 to 707 s and the signoff run 44 minutes on 8 cores.
+     - CI over its 30-minute aim
+     - Every transient bench sets its largest step, with the reason in the deck. The top bench's figures with a 10 ns step against 1 ns at a8882fe: end-of-window error 9.23104 against 9.23118 % FS at tt, 8.0903 against 8.09031 at slow_hot, 10.2143 against 10.2146 at fast_cold, 7.90862 against 7.9085 at slow_cold, offsets equal within 1e-4 nA; the inl bench with a 2 ns step gave 0.20927 against 0.2081 % FS at tt.
+     - ``.ci/run`` on a clean clone of 4fd7647 took 1675 s on 8 cores, layout, tests and the four configurations included, of which 1615 s the spec check of signoff/rubec.toml (README).
+   * - R8
+     - doc/plots.py imports matplotlib, which requirements.txt did not list.
+     - A new user's plot run fails
+     - requirements.txt lists matplotlib.
+     - ``python3 doc/plots.py`` then still failed on a clean clone, for a second cause: run as a script it did not find the rubec package. It now puts the project's root on its path. Run after ``pip install -r requirements.txt`` on a clean clone with an empty HOME, it drew doc/plots/inl.png from the signoff run on 4fd7647.
+   * - R9
+     - The top bench's operating point converged only by ngspice's fallback.
+     - A figure may rest on an unsettled node
+     - The bench held VY, VREF and VCMP at their levels while both supplies were at zero, which forward-biased the wells and left the unpowered latches and the ADC's hold node to gmin. The references now ramp with the supplies, so every node starts at zero.
+     - The top bench's logs at the four corners carry no gmin or source stepping message. At fast_cold the transient then met the level shifters' balanced latches during the ramp, which the bench's 1 TOhm node shunt carries (doc/design_failures.md).

@@ -1,6 +1,7 @@
 """Draws the datasheet's INL plot from the inl bench tables of a signoff run."""
 
 import argparse
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -9,9 +10,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from rubec.inl_post import FULL_SCALE, RESET_GATE, end_of_window
-from rubec.traces import read_table
-from rubec.windows import Schedule
+# the project's root, so that `python3 doc/plots.py` finds the rubec package
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rubec.inl_post import FULL_SCALE, RESET_GATE, end_of_window  # noqa: E402
+from rubec.traces import read_table  # noqa: E402
+from rubec.windows import Schedule  # noqa: E402
 
 CORNERS = ("tt", "slow_hot", "fast_cold", "slow_cold")
 
@@ -20,6 +25,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/rubec", help="the signoff output folder")
     parser.add_argument("--label", default="", help="the run, as the plot names it")
+    parser.add_argument("--netlists", required=True, help="what the run simulated, for example schematic or extracted")
     args = parser.parse_args()
     schedule = Schedule()
     inputs = np.array(schedule.inputs) * 1e6
@@ -39,9 +45,9 @@ def main():
     for axes in (transfer, error):
         axes.grid(True, linewidth=0.3)
         axes.legend(fontsize=7)
-    figure.suptitle(f"inl bench, schematic, {args.label}".rstrip(", "), fontsize=9)
+    figure.suptitle(f"inl bench, {args.netlists}, {args.label}".rstrip(", "), fontsize=9)
     figure.tight_layout()
-    figure.savefig("doc/plots/inl.png")
+    figure.savefig(ROOT / "doc" / "plots" / "inl.png")
 
 
 if __name__ == "__main__":

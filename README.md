@@ -21,77 +21,101 @@ The design follows the trade of current range against noise and mismatch distort
 
 ## Results
 
-Every figure below comes from the schematic (netlists with junction areas and estimated wire loads, no layout), in `signoff run signoff/rubec.toml` on commit c7b85f2. Nothing is extracted yet, and the model is not built. The datasheet (doc/datasheet.md) gives each figure at every corner.
+Every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on a clean clone of commit 4fd7647, with an empty HOME. The conveyor (rubec_ccii) and the trim DAC (rubec_dac) are drawn by `layout/rubec_layout.py` and simulated from their extracted layout, capacitance only; the other cells are simulated from their schematics (netlists with junction areas and estimated wire loads). The From column says which netlists a row's bench ran on. signoff's own table labels every row of this run "on the schematic", and labels a row plainly "met" only in the drawn cells' own configurations, where the one cell of the bench is extracted. The model is not built yet. The datasheet (doc/datasheet.md) gives each figure at every corner.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
-| gain_min | ≥ 0.97 | 1.0000 | slow_hot | schematic |
-| gain_max | ≤ 1.03 | 1.0004 | fast_cold | schematic |
-| x_swing | ≤ 200 mV | 57.6 mV | slow_hot | schematic |
-| inl | ≤ 0.5 % FS | 0.285 % FS | slow_cold | schematic |
-| bandwidth | ≥ 10 MHz | 46.0 MHz | slow_hot | schematic |
-| trimmed_offset | ≤ 50 nA | 14.6 nA | fast_cold, sample 8 of 10 | schematic |
-| noise | ≤ 0.6 mV | 0.538 mV | fast_cold | schematic, .noise estimate |
-| power | ≤ 230 µW | 163.2 µW | tt | schematic |
-| bias_startup | 2.5 to 10 µA | 4.05 µA | slow_cold, 100 ns ramp | schematic |
-| comparator_offset_sigma | ≤ 5 mV | 4.20 mV | slow_hot, 20 samples | schematic |
-| trim_range | ≥ 0.75 µA | 0.769 µA | tt | schematic |
-| trim_step | ≤ 25 nA | 24.70 nA | tt | schematic |
-| function_tt | ≤ 20 % FS | 9.23 % FS | tt | schematic, whole circuit with its logic |
-| function | ≤ 20 % FS | 10.21 % FS | fast_cold | schematic, whole circuit with its logic |
+| gain_min | ≥ 0.97 | 0.9999 | slow_hot | extracted conveyor and DAC |
+| gain_max | ≤ 1.03 | 1.0002 | fast_cold | extracted conveyor and DAC |
+| x_swing | ≤ 200 mV | 58.3 mV | slow_hot | extracted conveyor and DAC |
+| inl | ≤ 0.5 % FS | 0.317 % FS | slow_cold | extracted conveyor and DAC |
+| bandwidth | ≥ 10 MHz | 33.3 MHz | slow_hot | extracted conveyor and DAC |
+| trimmed_offset | ≤ 50 nA | 11.1 nA | tt, sample 5 of 10 | extracted conveyor and DAC, whole circuit with its logic |
+| noise | ≤ 0.6 mV | 0.484 mV | fast_cold | extracted conveyor and DAC, .noise estimate |
+| power | ≤ 230 µW | 164.5 µW | tt | extracted conveyor and DAC, read 40 to 42 µs after power-up |
+| bias_startup | 2.5 to 10 µA | 4.05 µA | slow_cold, 100 ns ramp | schematic (rubec_bias is not drawn) |
+| comparator_offset_sigma | ≤ 5 mV | 4.20 mV | slow_hot, 20 samples | schematic (rubec_comp is not drawn) |
+| trim_range | ≥ 0.75 µA | 0.769 µA | tt | extracted DAC |
+| trim_step | ≤ 25 nA | 24.70 nA | tt | extracted DAC |
+| function_tt | ≤ 20 % FS | 10.34 % FS | tt | extracted conveyor and DAC, whole circuit with its logic |
+| function | ≤ 20 % FS | 11.43 % FS | fast_cold | extracted conveyor and DAC, whole circuit with its logic |
+| dac_settling (own row) | ≤ 5 nA | 3.54 nA | slow_hot, 1 µs ramp | extracted DAC |
+| recovery (own row) | ≤ 0.5 % FS | 0.056 % FS | fast_cold | extracted conveyor and DAC, whole column |
 | model_agreement | ≤ 1 % FS | not measured | | the model is not built yet |
 | logic_failures, logic_checks, logic_reset | 0, ≥ 64, 0 | not measured | | the Icarus bench and reset test are not built yet |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0 ns, ≥ 0 ns | not measured | | the flow is not built yet |
-| untrimmed_offset_sigma (stretch) | ≤ 100 nA | 225 nA, unmet | fast_cold, 10 samples | schematic |
+| untrimmed_offset_sigma (stretch) | ≤ 100 nA | 190 nA, unmet | fast_cold, 10 samples | extracted conveyor and DAC |
 | dynamic_range (stretch) | ≥ 62 dB | not measured | | the model is not built yet |
 
-The run ends in `SIGNOFF OPEN`: every row that is not met stands in `signoff/pending`, each because its part is not built yet, and that list also names the parts still to come (the model, the logic's Icarus bench and reset test, the flow, the drawn conveyor and DAC, and the four planted faults). The stretch row for the untrimmed offset is missed, at 189 nA sigma at tt, because IQ was raised to 1.5 IB to hold the amplitude-dependent lag. It gates nothing and the trim absorbs it.
+The run ends in `SIGNOFF OPEN`: every row that is not met stands in `signoff/pending`, each because its part is not built yet (the model, the logic's Icarus bench and reset test, the flow, and their two planted faults). The stretch row for the untrimmed offset is missed, at 190 nA sigma at fast_cold, because IQ was raised to 1.5 IB to hold the amplitude-dependent lag. It gates nothing and the trim absorbs it; signoff/pending names it in its comments, since signoff does not take a stretch row as a pending row.
+
+The same run signs off the drawn cells alone (`signoff/rubec_ccii.toml` and `signoff/rubec_dac.toml`, each SIGNOFF PASS: DRC with no error, LVS a match, extraction, one row on the block alone and an LVS fault), and the noise row at the crossings where it was tightest (`signoff/rubec_crossings.toml`, SIGNOFF PASS).
+
+## Layout
+
+| Cell | Area | Drawn |
+|---|---|---|
+| rubec_ccii | 7905 µm² (rubec_ccii.area_um2) | mirror pairs with their cascodes common-centroid (ABBA) with dummies at both ends, shifter and follower units interdigitated in one row each, a guard ring around each group |
+| rubec_dac | 55220 µm² (rubec_dac.area_um2) | 63 source units with the binary groups spread about the centre and a ring of dummies, the 32 sinks likewise, the mirror gate between VDD tracks away from the code lines |
+
+![rubec_ccii](doc/plots/rubec_ccii.png) ![rubec_dac](doc/plots/rubec_dac.png)
+
+`make layout` runs the script with $PYTHON_EXE (klayout.db) and writes build/layout/CELL.gds and a PNG of each cell; no GDS is committed. The two PNGs above are copies of that output from the run named above. The script also measures two of the kit's rules itself: latch-up distance LU.b (farthest N+ from a substrate tie 9.36 µm in rubec_ccii and 11.55 µm in rubec_dac, at most 20 µm) and the spacing beside wide metal (no violation in either cell); tests/test_layout_rules.py plants one violation of each in a small layout and sees it fail.
+
+Three planted faults run as `[[fault]]` entries, each a patch that signoff applies to a copy and whose first lines say that it is a deliberate test bug: the conveyor's NMOS output cascode drawn with its gate on the mirror gate (signoff/rubec_ccii.toml) and the DAC's LSB unit drawn on the D1 code lines (signoff/rubec_dac.toml), both caught by LVS, and a PMOS mirror output device 0.2 µm too long in the netlist and the layout alike, so that LVS still matches, caught by the dc row gain_min (signoff/rubec.toml). The model's fault and the logic's fault come with their parts.
 
 ## Running it
 
-The project needs ngspice 45 with its Icarus Verilog co-simulation (ivlng), Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the project's sign-off tool (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
+The project needs ngspice 45 with its Icarus Verilog co-simulation (ivlng), Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, KLayout's Python module (`klayout.db`, run through `$PYTHON_EXE` where it is set), and `signoff`, the project's sign-off tool (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
 
-Set up, then run the whole circuit at tt (power-up, trim, offset integration and the three windows, with its figures printed):
+Set up, draw the two cells, then run the whole circuit at tt (power-up, trim, offset integration and the three windows, with its figures printed):
 
 ```
 python3 -m pip install -r requirements.txt && make rtl
+make layout
 make main
 ```
 
-The tests of the budget and the measurement scripts:
+The tests of the budget, the layout rule checks and the measurement scripts:
 
 ```
 make test
 ```
 
-CI runs `.ci/run`, which installs what it needs, runs `make test`, prints `signoff/pending` and then `signoff run signoff/rubec.toml`. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`.
+CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test`, prints `signoff/pending` and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`. `make crossings` runs every short bench, the recovery bench and the top bench once at the seven crossings of the specification's ranges (sweeps/crossings.toml, about 25 minutes on 5 cores, outside CI); `python3 doc/crossings_table.py --commit SHA` types its table into the datasheet.
 
-The top bench, which runs the whole circuit with its logic through power-up, the trim, the offset integration and the three windows (56.8 µs of transient), took 432 s at tt in that signoff run, single-threaded, with seven other runs beside it on an 8-core machine. Its runs at the other corners took 420 to 520 s, and 707 s at slow_cold. The whole `signoff run` took 44 minutes on 8 cores, 34 of its runs being the top bench.
+Every transient bench sets its largest step on purpose, with the reason in the deck. The whole of `.ci/run` on the commit named under Results took 1675 s (28 minutes) on 8 cores, layout, tests and the four configurations included, against the specification's aim of 30 minutes; the spec check of signoff/rubec.toml took 1615 s of it, 34 of its runs being the top bench. On fewer cores it takes longer, within CI's limit of 120 minutes.
 
 ## Logic ports
 
 | Port | Dir | Meaning |
 |---|---|---|
 | clk | in | 1 MHz clock |
-| rst_n | in | asynchronous reset, active low |
+| rst_n | in | asynchronous reset, active low. Release it no earlier than 18.7 µs after VDD passes 3.0 V, as the top bench does, so that the DAC's reference has settled when the trim's MSB step integrates |
 | start | in | starts a trim when it rises while idle; the trim begins on the third rising clock edge after it |
-| win | in | integration window in normal mode, high while integrating. It must stay high until the ADC has sampled, with at least 10 ns of margin, because the reset closes one shifter delay after win falls |
+| win | in | integration window in normal mode, high while integrating. Low for at least 25 ns between windows, the shortest reset, met at every corner. It must stay high until the ADC has sampled, with at least 10 ns of margin, because the reset closes one shifter delay after win falls |
 | cmp | in | comparator decision, high when VOUT > VCMP |
 | code[5:0] | out | trim code, 6'b100000 after reset |
 | int_rst | out | integrator reset, high while reset, the inverse of win through gates in normal mode |
 | cmp_clk | out | comparator strobe |
 | busy, done | out | trim running, trim finished since the last reset |
 
-The window that the integrator sees runs from the reset switch opening to the ADC switch opening, so it starts one logic, buffer and shifter delay after win rises (see the datasheet for that delay at each corner). The DAC's reference settles about 15 µs after the supplies are up, so rst_n must be released no earlier than 20 µs after power-up.
+The window that the integrator sees runs from the reset switch opening to the ADC switch opening, so it starts one logic, buffer and shifter delay after win rises (see the datasheet for that delay at each corner). A column controller keeps three rules, which the recovery bench runs:
+
+- The bitline current starts after the reset has opened. Current that flows while the reset is closed parks VOUT at VREF − Ix·Ron: −13.9 mV at +10 µA and +11.9 mV at −10 µA at tt.
+- The reset lasts at least 25 ns, at every corner. Windows at +10, −10, +20 (overload) and 0 µA back to back with 25 ns resets differ from the same windows after 300 ns resets by at most 0.056 % FS at the four corners (limit 0.5 % FS).
+- The column ADC's sampling switch is closed before win rises and opens before win falls. A switch that closes 10 ns after the reset has opened shares its charge and costs 4.0 % FS at tt.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
+| layout/ | `rubec_layout.py`, the klayout.db script that draws rubec_ccii and rubec_dac |
 | spice/ | one subcircuit a cell, and the assemblies rubec_column and rubec_top. `rubec_dac.sp` is typed out by `spice/rubec_dac.py`, which is the file to edit |
 | rtl/ | the trim logic and its d_cosim wrapper |
 | benches/ | ngspice decks for every row, the bench loads and the logic's co-simulation subcircuit |
 | rubec/ | the error budget and the benches' measurement scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
-| doc/ | datasheet, design review and design failures |
+| signoff/ | the sign-off configurations (the whole readout, each drawn cell alone, the crossings' kept rows), the locked limits and the pending list |
+| sweeps/ | the crossings sweep run by `make crossings` |
+| tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults' patches in tests/faults/ |
+| doc/ | datasheet, design review, design failures, the plot script and the crossings table's script |

@@ -2,7 +2,7 @@
 
 RUBEC reads one column of an analog in-memory-compute array on IHP SG13G2. The bitline current, up to ±10 µA of either sign, flows into X of a class AB CCII+ conveyor, which holds X at the Y voltage and copies the current to Z. Z discharges (for a positive current) a 1.25 pF integrating node for a 100 ns window, so the output at the end of the window is VOUT − VREF = −Ix·T/C, and ±10 µA gives ∓0.8 V. At start-up a 6-bit SAR trims the conveyor's offset with a current DAC into X.
 
-Every figure below is from the schematic, simulated by `signoff run signoff/rubec.toml` on commit c7b85f2 (schematic netlists with junction areas and estimated wire loads, no layout). None is from an extracted layout, because no cell is drawn yet. Budget figures are from `python3 -m rubec.budget` and say so.
+Unless a line says otherwise, every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on commit 4fd7647. In that run the conveyor (rubec_ccii) and the trim DAC (rubec_dac) are simulated from their extracted layout (capacitance only), and the bias, integrator, comparator and level shifters from their schematic netlists with junction areas and estimated wire loads; a figure of a bench without the conveyor or the DAC is a schematic figure and says so. The crossings come from `make crossings` on commit a68ee95, with the same netlists and the same circuits; its top bench ran without the 1 TΩ node shunt that commit 9e6303c added for the fast_cold power-up. Budget figures come from `python3 -m rubec.budget` and say so. No figure comes from the model, which is not built yet.
 
 ## Operating conditions
 
@@ -19,53 +19,97 @@ Every figure below is from the schematic, simulated by `signoff run signoff/rube
 
 | Cell | Ports | Design |
 |---|---|---|
-| rubec_bias | VDD VSS IB1 IB2 | Beta multiplier on a 20.4 kΩ rppd, 4.9 µA at tt, with a start-up pull-up that carries nothing once the loop runs. IB1 and IB2 each sink a copy. |
-| rubec_ccii | VDD VSS Y X Z IB | Diode level shifters MN1 and MP2 (two units each) with their sources at Y, followers MN3 and MP4 (three units each) meeting at X, so IQ = 1.5·IB. Low-voltage-cascoded 1:1 mirrors of 40 µm² carry the follower currents to Z. |
-| rubec_dac | VDD VSS OUT IB D0..D5 D0B..D5B | 63 PMOS units of 24.7 nA in binary groups steered to OUT or a dump node near VY, and 32 NMOS sinks, so code 32 gives zero. |
-| rubec_integ | VDD VSS OUT VREF RST RSTB | 27.44 µm square cap_cmim (1.134 pF at tt) and an hv transmission gate to VREF, closed while RST is high. The node totals 1.25 pF at tt with the ADC's 50 fF, the Z wiring and the loads on it. |
+| rubec_bias | VDD VSS IB1 IB2 | Beta multiplier on a 20.4 kΩ rppd, 4.9 µA at tt. A weak always-on pull-up (W/L 0.5/100 µm) starts the loop and still draws 0.64 µA at fast_cold, 3.6 V, once the loop runs (startup bench, pullup_ua, schematic). IB1 and IB2 each sink a copy. |
+| rubec_ccii | VDD VSS Y X Z IB | Diode level shifters MN1 and MP2 (two units each) with their sources at Y, followers MN3 and MP4 (three units each) meeting at X, so IQ = 1.5·IB. Low-voltage-cascoded 1:1 mirrors of 40 µm² (PMOS 27/1.5 µm, NMOS 15/2.6 µm) carry the follower currents to Z. Drawn: 7905 µm². |
+| rubec_dac | VDD VSS OUT IB D0..D5 D0B..D5B | 63 PMOS units of 24.7 nA in binary groups steered to OUT or a dump node near VY, and 32 NMOS sinks, so code 32 gives zero. Drawn: 55220 µm². |
+| rubec_integ | VDD VSS OUT VREF RST RSTB | 27.38 µm square cap_cmim (1.129 pF at tt) and an hv transmission gate to VREF (NMOS 3/0.6 µm, PMOS 8.5/0.5 µm), closed while RST is high. The node totals 1.25 pF at tt with the ADC's 50 fF, the Z wiring, the switch and the loads on it. |
 | rubec_comp | VDD VSS INP INN CLK OUT | StrongARM latch with an 8 µm × 1 µm NMOS input pair and a NOR set-reset latch. OUT is high when INP was above INN at the rising edge of CLK. |
 | rubec_ls_up | VDD VDDL VSS IN OUT OUTB | Cross-coupled hv shifter from 1.2 V to VDD with output inverters on both sides. |
 | rubec_ls_dn | VDDL VSS IN OUT | hv inverter on VDDL, then an lv inverter. |
 
+## Layout
+
+`layout/rubec_layout.py` draws rubec_ccii and rubec_dac from the kit's PCells (`make layout`). Both pass DRC with no error, match in LVS and are extracted with capacitance only, each in its own configuration (signoff/rubec_ccii.toml, signoff/rubec_dac.toml, SIGNOFF PASS in the run above). Alone, the drawn conveyor's least DC gain is 0.9999 at slow_hot and the drawn DAC's range 0.780 µA at tt.
+
+| Cell | Area (µm²) | Latch-up distance LU.b, farthest N+ from a tie (µm, at most 20) | Wide-metal spacing |
+|---|---|---|---|
+| rubec_ccii | 7905 | 9.36 | no violation |
+| rubec_dac | 55220 | 11.55 | no violation |
+
+The conveyor's mirror pairs and their cascodes are common-centroid (ABBA) with dummies at both ends, and the shifter and follower units are interdigitated in one row each, each group in a guard ring. The DAC's 63 source units form an array with each binary group spread about its centre and a ring of dummies, the 32 sinks likewise; the mirror gate line runs between VDD tracks, away from the code lines.
+
+![rubec_ccii layout](plots/rubec_ccii.png) ![rubec_dac layout](plots/rubec_dac.png)
+
+The two pictures are written by `make layout` with the GDS (the run above) and copied here.
+
 ## Start-up and trim
 
-The supplies come up first. The startup bench finds the bias reference at 4.05 to 5.38 µA 20 µs after supply ramps of 100 ns and of 1 ms at every corner. The DAC's reference runs at 0.4 µA into about 5 pF of unit gates, so it is slow: in a run of the DAC and bias alone at tt (outside signoff, not repeated at other corners) the code-32 current was 13 nA from its final value 15 µs after the supplies started up, and within 1 nA at 20 µs. Release rst_n no earlier than 20 µs after power-up, then raise start. The trim begins on the third rising clock edge after start, takes six steps of five clock cycles (30 µs), and ends with done high. Each step resets the integrator for one cycle with the trial bit set, integrates for exactly 2 µs at zero input, strobes the comparator, and keeps the bit when VOUT was above VCMP. Because VCMP is half an LSB below VREF (20 mV over 2 µs on 1.25 pF), the search ends with its residual centred on zero.
+The supplies come up first. The startup bench finds the bias reference at 4.05 to 5.38 µA 20 µs after supply ramps of 100 ns and of 1 ms at every corner (schematic). The DAC's reference runs at 0.4 µA into about 5 pF of unit gates, so it is slow. Release rst_n no earlier than 18.7 µs after VDD passes 3.0 V, as the top bench does at the slow corners, then raise start. The trim begins on the third rising clock edge after start, takes six steps of five clock cycles (30 µs), and ends with done high; its MSB step integrates from 22.5 µs after VDD passes 3.0 V. The dac_settling row compares the code-32 current then with its value 79 µs after VDD passes 3.0 V:
+
+| Code-32 DAC current at the MSB step against its settled value (nA, at most 5) | tt | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| 1 µs supply ramp | 0.91 | 3.54 | 0.22 | 2.34 |
+| 1 ms supply ramp | 0.65 | 0.0001 | 0.84 | 0.00001 |
+
+Each step resets the integrator for one cycle with the trial bit set, integrates for exactly 2 µs at zero input, strobes the comparator, and keeps the bit when VOUT was above VCMP. Because VCMP is half an LSB below VREF (20 mV over 2 µs on 1.25 pF), the search ends with its residual centred on zero.
 
 ## Normal operation
 
-In normal mode int_rst is the inverse of win through gates, so the window follows win without a clock edge. The window that the integrator sees opens when the reset switch's gate falls and closes when the ADC's switch opens. Hold win high until the ADC has sampled, with margin, because the reset closes one shifter delay after win falls. The top bench holds win 121 ns and opens the ADC at a fixed time, placed for the tt delay, so the window the integrator saw was 100.2 ns at tt, 99.2 ns at the slow corners and 100.5 ns at fast_cold. Each bench measures that window between the reset gate and the ADC gate and uses it in the ideal output.
+In normal mode int_rst is the inverse of win through gates, so the window follows win without a clock edge. The window that the integrator sees opens when the reset switch's gate falls and closes when the ADC's switch opens. Hold win high until the ADC has sampled, with margin, because the reset closes one shifter delay after win falls. The top bench holds win 121 ns and opens the ADC at a fixed time, placed for the tt delay. Each bench measures the window between the reset gate and the ADC gate and uses it in the ideal output.
 
 | Timing, top bench | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
-| win rising to reset gate falling (ns) | 1.35 | 2.33 | 0.98 | 2.34 |
-| ADC opening to reset closing (ns) | 21.05 | 22.07 | 20.64 | 22.01 |
+| win rising to reset gate falling (ns) | 1.39 | 2.38 | 1.02 | 2.38 |
+| ADC opening to reset closing (ns) | 21.07 | 22.10 | 20.65 | 22.04 |
+| Window the integrator saw (ns) | 100.12 | 99.13 | 100.49 | 99.13 |
+
+A column controller keeps three rules, which the recovery bench runs at every corner:
+
+- **Current after the reset opens.** Current that flows while the reset is closed parks VOUT at VREF − Ix·Ron.
+- **A reset of at least 25 ns**, at every corner. The recovery bench runs windows at +10, −10, +20 (overload) and 0 µA back to back with 25 ns resets and compares each with the same window after a 300 ns reset; the worst change is the recovery row.
+- **The ADC's switch closed before win rises.** A switch that closes 10 ns after the reset has opened shares its 50 fF with the node.
+
+| Recovery bench | Limit | tt | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|---|
+| Window after window with 25 ns resets, worst change (% FS) | ≤ 0.5 | 0.055 | 0.024 | 0.056 | 0.043 |
+| Reset, gate closing to gate opening (ns) | | 24.8 | 24.8 | 24.8 | 24.8 |
+| VOUT parked by +10 µA through the closed reset (mV) | | −13.9 | −23.1 | −9.9 | −19.1 |
+| VOUT parked by −10 µA through the closed reset (mV) | | +11.9 | +21.1 | +7.9 | +17.2 |
+| Pedestal as the reset opens (mV) | | 0.02 | 1.09 | −1.25 | 0.79 |
+| ADC switch closing 10 ns late, error added (% FS) | | 4.0 | 3.6 | 4.5 | 3.6 |
+
+At the crossings the recovery row's worst is 0.171 % FS at ff, 85 C, 3.0 V.
 
 ## Figures at each corner
 
 | Figure | Limit | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
-| DC gain Iz/Ix, least | ≥ 0.97 | 1.0001 | 1.0000 | 1.0002 | 1.0001 |
-| DC gain Iz/Ix, greatest | ≤ 1.03 | 1.0003 | 1.0002 | 1.0004 | 1.0003 |
-| X movement over ±10 µA (mV p-p) | ≤ 200 | 48.3 | 57.6 | 39.7 | 56.7 |
-| Follower IQ (µA) | | 7.32 | 6.92 | 8.71 | 5.39 |
-| Bandwidth of Iz/Ix with 0.5 pF at X (MHz) | ≥ 10 | 54.3 | 46.0 | 64.6 | 46.5 |
-| End-of-window INL (% FS) | ≤ 0.5 | 0.208 | 0.283 | 0.208 | 0.285 |
-| End-of-window noise, .noise estimate (mV rms) | ≤ 0.6 | 0.463 | 0.424 | 0.538 | 0.368 |
-| Bias reference after 100 ns and 1 ms ramps (µA) | 2.5 to 10 | 4.90 | 4.87 | 5.38 | 4.05 |
-| Comparator offset sigma, 20 samples (mV) | ≤ 5 | 3.98 | 4.20 | 3.80 | 4.12 |
-| Trimmed offset, worst of 10 samples (nA) | ≤ 50 | 9.6 | 14.0 | 14.6 | not run |
-| Untrimmed offset sigma, 10 samples (nA) | ≤ 100, stretch | 189 | 160 | 225 | not run |
-| End-of-window error at −8, 0, +8 µA after trim (% FS) | ≤ 20 | 9.2 | 8.1 | 10.2 | 7.9 |
-| Same, worst of the 10 mismatch samples (% FS) | | 10.1 | 8.9 | 11.4 | not run |
-| Node copy C, MIM and ADC capacitor (pF) | | 1.183 | 1.301 | 1.065 | 1.300 |
+| DC gain Iz/Ix, least | ≥ 0.97 | 1.0000 | 0.9999 | 1.0001 | 0.9999 |
+| DC gain Iz/Ix, greatest | ≤ 1.03 | 1.0001 | 1.0001 | 1.0002 | 1.0001 |
+| X movement over ±10 µA (mV p-p) | ≤ 200 | 48.8 | 58.3 | 40.0 | 57.2 |
+| Bandwidth of Iz/Ix with 0.5 pF and the DAC at X (MHz) | ≥ 10 | 39.5 | 33.3 | 47.2 | 33.8 |
+| End-of-window INL (% FS) | ≤ 0.5 | 0.224 | 0.316 | 0.219 | 0.317 |
+| End-of-window noise, .noise estimate (mV rms) | ≤ 0.6 | 0.419 | 0.386 | 0.484 | 0.335 |
+| Bias reference after 100 ns and 1 ms ramps (µA), schematic | 2.5 to 10 | 4.90 | 4.87 | 5.38 | 4.05 |
+| Comparator offset sigma, 20 samples (mV), schematic | ≤ 5 | 3.98 | 4.20 | 3.80 | 4.12 |
+| Trimmed offset, nominal (nA) | ≤ 50 | 8.84 | 4.45 | 10.97 | 5.35 |
+| Trimmed offset, worst of 10 samples (nA) | ≤ 50 | 11.1 | 10.5 | 11.0 | not run |
+| Untrimmed offset sigma, 10 samples (nA) | ≤ 100, stretch | 159 | 136 | 190 | not run |
+| End-of-window error at −8, 0, +8 µA after trim (% FS) | ≤ 20 | 10.3 | 9.1 | 11.4 | 9.0 |
+| Same, worst of the 10 mismatch samples (% FS) | | 11.4 | 10.0 | 12.8 | not run |
+| Node copy C, MIM and ADC capacitor (pF) | | 1.178 | 1.295 | 1.060 | 1.295 |
 
-At tt alone: quiescent power 163.2 µW (49.4 µA from VDD, 1.7 nA from VDDL, logic held in reset), DAC range 0.769 µA, step 24.70 nA and code-32 current 2.9 nA.
+At tt alone: quiescent power 164.5 µW (49.85 µA from VDD, 1.7 nA from VDDL, logic held in reset, read 40 to 42 µs after power-up, once the DAC's reference has settled), DAC range 0.769 µA, step 24.70 nA and code-32 current 2.9 nA.
 
 The end-of-window error is mostly the conveyor's lag (about 5 % of the charge is still on the mirror gates and the bitline capacitance when the window closes) and the capacitance that the node copy does not hold (Z output, wiring, switch junctions and comparator input, about 5 % of the node). The ideal output uses the copy's C, so both count as conveyor error here.
 
+![INL at four corners](plots/inl.png)
+
+The plot is drawn by `python3 doc/plots.py build/signoff/rubec --label "signoff run on 4fd7647" --netlists "extracted conveyor and DAC"` from the inl bench tables of the run above.
+
 ## Crossings of the ranges
 
-Each block's shortest bench ran once at the crossings that the specification's ranges allow beyond the four locked corners: slow and cold at 3.6 V, fast and hot at 3.0 V and 3.6 V, and passives against transistors. The rows are those of the locked limits of the same figure. Every crossing met its row; the DAC's range and step are binding at tt only, because they scale with the bias as the offset does, and are shown for reading. Noise at ff, 85 C, 3.6 V stays a row of signoff/rubec_crossings.toml, run in CI.
+Each block's shortest bench, the recovery bench and the top bench ran once at the crossings that the specification's ranges allow beyond the four locked corners: slow and cold at 3.6 V, fast and hot at 3.0 V and 3.6 V, and passives against transistors. The rows are those of the locked limits of the same figure. Every crossing met its row. The DAC's range and step bind at tt only, because they scale with the bias as the offset does, and are shown for reading. Noise at ff, 85 C at 3.0 and 3.6 V and at ss, 85 C with bcs passives stays a row of signoff/rubec_crossings.toml, run in CI.
 
 <!-- crossings: typed by python3 doc/crossings_table.py; edit the script, not the table -->
 `make crossings` on commit a68ee95. Cells simulated from their extracted layout (capacitance only), as the sweep's configuration sets: rubec_ccii, rubec_dac; the others from their schematics. The netlist column of signoff's values reads: schematic.
@@ -90,23 +134,19 @@ Each block's shortest bench ran once at the crossings that the specification's r
 
 ## Against the budget
 
-| Quantity | Budget at tt | Schematic at tt |
+| Quantity | Budget at tt | Extracted conveyor and DAC at tt |
 |---|---|---|
-| Quiescent power | 152 µW | 163 µW |
-| End-of-window noise | 0.43 mV | 0.46 mV |
-| Untrimmed offset sigma | 178 nA | 189 nA |
-| INL | 0.27 % FS | 0.21 % FS |
-| X movement | 64 mV | 48 mV |
-| Bandwidth | 37 MHz | 54 MHz |
-| Comparator sigma | 4.0 mV | 4.0 mV |
+| Quiescent power | 152 µW | 164.5 µW |
+| End-of-window noise | 0.42 mV | 0.42 mV |
+| Untrimmed offset sigma | 140 nA | 159 nA |
+| INL | 0.29 % FS | 0.22 % FS |
+| X movement | 66 mV | 49 mV |
+| Bandwidth | 32 MHz | 39.5 MHz |
+| Comparator sigma | 4.0 mV | 4.0 mV (schematic) |
 
 ## Known limits of this cut
 
-- The untrimmed offset sigma is about twice the stretch row's 100 nA, because IQ was raised to 1.5·IB to hold the amplitude-dependent lag within 0.1 % FS. The trim absorbs it: the DAC spans ±0.77 µA at tt, about 4 sigma, but only ±0.64 µA at slow_cold (about 3.5 sigma there).
-- The DAC's step scales with the bias current, from 20.6 nA at slow_cold to 27.9 nA at fast_cold.
+- The untrimmed offset sigma is above the stretch row's 100 nA (136 to 190 nA over the corners), because IQ was raised to 1.5·IB to hold the amplitude-dependent lag within 0.1 % FS. The trim absorbs it: the DAC spans ±0.77 µA at tt, about 5 sigma there.
+- The DAC's step scales with the bias current, from 20.8 nA to 31.9 nA over the crossings.
 - There is no feedback amplifier in the signal path, so there is no loop to show stable. The bias's start-up is shown by the startup bench.
-- Area comes with the layout, which is not drawn yet.
-
-![INL at four corners](plots/inl.png)
-
-The plot is drawn by `python3 doc/plots.py` from the inl bench tables of the same signoff run (schematic).
+- The bias, integrator, comparator and level shifters are not drawn; their figures come from their schematics.

@@ -29,6 +29,7 @@ Each note gives what failed while building the first cut, its cause and the fix.
 - **`.noise` after a control-block `save`** aborted with "no data saved". Fix: the noise analysis runs first.
 - **`$ROOT` in a bare ngspice run.** Outside signoff, `$ROOT` in d_cosim's sim_args is lowered to `$root` and Icarus cannot open the file, yet the run goes on with every logic output at 0 and exits 0. Fix: signoff substitutes the path itself; a bare run needs a link named `$root` in its folder.
 - **d_cosim delay of 10 ps** gave "impossible delay" warnings. Fix: 100 ps.
+- **Plot script without its package.** `python3 doc/plots.py` failed on a new machine twice over: matplotlib was not in requirements.txt, and run as a script from the root it did not find the rubec package, since Python puts doc/ on the path. Fix: requirements.txt lists matplotlib, and the script puts the project's root on its path and writes into doc/plots/ from there.
 
 ## Whole circuit
 
