@@ -111,7 +111,7 @@ The first cut (commit a8882fe) was reviewed as netlists and waveforms, with tria
      - ``.tran 1n 56.8u`` made 1 ns the largest step, so a top run took 369 to 707 s and the signoff run 44 minutes on 8 cores.
      - CI over its 30-minute aim
      - Every transient bench sets its largest step, with the reason in the deck. The top bench's figures with a 10 ns step against 1 ns at a8882fe: end-of-window error 9.23104 against 9.23118 % FS at tt, 8.0903 against 8.09031 at slow_hot, 10.2143 against 10.2146 at fast_cold, 7.90862 against 7.9085 at slow_cold, offsets equal within 1e-4 nA; the inl bench with a 2 ns step gave 0.20927 against 0.2081 % FS at tt.
-     - ``.ci/run`` on a clean clone of 4fd7647 took 1675 s on 8 cores, layout, tests and the four configurations included, of which 1615 s the spec check of signoff/rubec.toml (README).
+     - ``.ci/run`` on a clean clone of 4fd7647 took 1675 s on 8 cores, layout, tests and the four configurations included, of which 1615 s the spec check of signoff/rubec.toml; a second run on b183faf took 1774 s with the same values (README).
    * - R8
      - doc/plots.py imports matplotlib, which requirements.txt did not list.
      - A new user's plot run fails

@@ -84,7 +84,7 @@ make test
 
 CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test`, prints `signoff/pending` and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`. `make crossings` runs every short bench, the recovery bench and the top bench once at the seven crossings of the specification's ranges (sweeps/crossings.toml, about 25 minutes on 5 cores, outside CI); `python3 doc/crossings_table.py --commit SHA` types its table into the datasheet.
 
-Every transient bench sets its largest step on purpose, with the reason in the deck. The whole of `.ci/run` on the commit named under Results took 1675 s (28 minutes) on 8 cores, layout, tests and the four configurations included, against the specification's aim of 30 minutes; the spec check of signoff/rubec.toml took 1615 s of it, 34 of its runs being the top bench. It was not timed on fewer cores.
+Every transient bench sets its largest step on purpose, with the reason in the deck. The whole of `.ci/run` on the commit named under Results took 1675 s (28 minutes) on 8 cores, layout, tests and the four configurations included, against the specification's aim of 30 minutes; the spec check of signoff/rubec.toml took 1615 s of it, 34 of its runs being the top bench. A second run on b183faf, which changed only the docs and the plot script, printed the same values in 1774 s (30 minutes less 26 s). It was not timed on fewer cores.
 
 ## Logic ports
 
