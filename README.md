@@ -100,7 +100,7 @@ Every transient bench sets its largest step on purpose, with the reason in the d
 | cmp_clk | out | comparator strobe |
 | busy, done | out | trim running, trim finished since the last reset |
 
-The window that the integrator sees runs from the reset switch opening to the ADC switch opening, so it starts one logic, buffer and shifter delay after win rises (see the datasheet for that delay at each corner). A column controller keeps three rules, which the recovery bench runs:
+The window that the integrator sees runs from the reset switch opening to the ADC switch opening, so it starts one logic, buffer and shifter delay after win rises (see the datasheet for that delay at each corner). A column controller keeps three rules, which the recovery bench runs (figures from the signoff run on 4fd7647 named under Results, extracted conveyor and DAC):
 
 - The bitline current starts after the reset has opened. Current that flows while the reset is closed parks VOUT at VREF − Ix·Ron: −13.9 mV at +10 µA and +11.9 mV at −10 µA at tt.
 - The reset lasts at least 25 ns, at every corner. Windows at +10, −10, +20 (overload) and 0 µA back to back with 25 ns resets differ from the same windows after 300 ns resets by at most 0.056 % FS at the four corners (limit 0.5 % FS).

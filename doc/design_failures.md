@@ -17,7 +17,7 @@ Each note gives what failed while building the first cut, its cause and the fix.
 - **Dummies drew charge from the wrong side.** Dummies that turned on while the main switch was still closing took their charge from IN. Fix: their gates are driven through a two-inverter delay.
 - **A node named GND.** A dummy-gate node named GND was tied to ground by ngspice without a message. Fix: renamed.
 - **Double wiring estimate on VOUT.** The column carried 20 fF on VOUT that repeated the Z wiring estimate inside rubec_integ, so the node came to 1.270 pF. Fix: the column's copy was removed.
-- **Code edges coupled into the DAC's mirror gate.** With the first drawing the trimmed offset came to 26.7 nA at tt on the extracted DAC against 8.1 nA on the schematic. Cause: PG, the gate line that all 63 source units share, is a high-impedance node, and the code stubs ran beside it and the NB strap ran next to it, so each code step kicked PG and the kick lingered for microseconds while the SAR read the next bit. Fix: the layout script stacks the straps with PG between VDD tracks, flanks the code lines with VDD rails, keeps NB and PG apart by VSS tracks in the sink array, and turns the switches so that DUMP faces the code lines and no stub crosses OUT. Each code line now couples at most 1.9 fF to PG.
+- **Code edges coupled into the DAC's mirror gate.** With the first drawing the trimmed offset came to 26.7 nA at tt on the extracted DAC against 8.1 nA on the schematic (`make main`, the top bench at tt, before and with the drawn DAC). Cause: PG, the gate line that all 63 source units share, is a high-impedance node, and the code stubs ran beside it and the NB strap ran next to it, so each code step kicked PG and the kick lingered for microseconds while the SAR read the next bit. Fix: the layout script stacks the straps with PG between VDD tracks, flanks the code lines with VDD rails, keeps NB and PG apart by VSS tracks in the sink array, and turns the switches so that DUMP faces the code lines and no stub crosses OUT. Each code line now couples at most 1.9 fF to PG.
 - **A reset too slow for a short reset.** The first-cut reset switch (NMOS 0.5/0.6 um, PMOS 0.8/0.5 um) had a time constant near 10 ns at tt, so a 25 ns reset after a full-scale window would leave about e^-2.5, 8 %, of the swing (estimated from that time constant, not run). Fix: the NMOS, which carries the current near VREF, went to 3/0.6 um (1.2 kOhm at tt, 2.1 kOhm at slow_hot), and the PMOS to 8.5/0.5 um so its overlap charge cancels the NMOS channel charge. Half-size dummies were tried and dropped: a dummy is on while the switch is open and loses its channel partway through the swing, which took 8 fF off the node below about 1.3 V and cost about 0.3 % FS of INL. The MIM went from 27.44 to 27.38 um square for the switch's added junctions.
 
 ## Benches and tools
@@ -35,5 +35,5 @@ Each note gives what failed while building the first cut, its cause and the fix.
 
 - **Untrimmed offset read as -676 nA.** The first top run measured the MSB step at code 32 as -676 nA, while the trimmed circuit at the same code read +10 nA. Cause: the DAC's reference, 0.4 uA into about 5 pF of unit gates, had not settled when the trim began 6.5 us after power-up (its code-32 current was 384 nA off at 8 us). A reference at four times the current with matching mirror fingers still took about 10 us, so the circuit was kept and the start-up sequence changed. Fix: rst_n is released 20 us after power-up, which the datasheet states, and the trim's first step now reads +6 nA at tt.
 - **Operating point by gmin stepping.** At tt the top bench's operating point needed dynamic gmin stepping. Cause: the bench held VY, VREF and VCMP at their levels while both supplies were still at zero at t = 0, which forward-biased the wells and left the unpowered latches and the ADC's hold node to gmin. Fix: the references ramp with the supplies, so at t = 0 every node sits at zero and the operating point converges directly at every corner.
-- **No solution during power-up at fast_cold.** With the extracted conveyor the top bench stopped at 0.50 us of the fast_cold run with "timestep too small", at VDD 1.8 V. Cause: the level shifters' cross-coupled latches sit balanced while both supplies ramp, until VDDL lifts their inputs, and there the circuit matrix is near singular; the D lines then snap by 2.2 V within a nanosecond. The mismatch samples at the same corner ran through. Fix: the top bench sets `.option rshunt=1e12`, a 1 TOhm shunt on every node, with which the run completes; at tt it moved the trimmed offset from 8.50 to 8.84 nA and the end-of-window error from 10.3375 to 10.3411 % FS.
+- **No solution during power-up at fast_cold.** With the extracted conveyor the top bench stopped at 0.50 us of the fast_cold run with "timestep too small", at VDD 1.8 V. Cause: the level shifters' cross-coupled latches sit balanced while both supplies ramp, until VDDL lifts their inputs, and there the circuit matrix is near singular; the D lines then snap by 2.2 V within a nanosecond. The mismatch samples at the same corner ran through. Fix: the top bench sets `.option rshunt=1e12`, a 1 TOhm shunt on every node, with which the run completes; at tt it moved the trimmed offset from 8.50 to 8.84 nA and the end-of-window error from 10.3375 to 10.3411 % FS (`make main` on 4defe5a against the same deck run with the shunt, extracted conveyor and DAC).
 - **Edges measured against a supply of zero.** The top bench first normalised the reset gate to v(vdd), which is zero at the start of the power-up ramp, so every measure failed with a division error. Fix: the edges are read against VDD measured once it is up.
