@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout stimulus test budget main bench signoff crossings pending clean
+.PHONY: all rtl layout stimulus test budget main bench signoff crossings mismatch rtl-bench flow pending clean
 
 all: rtl
 
@@ -42,6 +42,18 @@ signoff: rtl
 # every short bench once at the crossings of the ranges, outside CI (a few minutes on 8 cores)
 crossings: rtl
 	signoff run sweeps/crossings.toml -j $(JOBS) --out build/crossings
+
+# the model over ten mismatch samples at each corner, outside CI (about 10 minutes on 8 cores)
+mismatch:
+	signoff run sweeps/model_mismatch.toml -j $(JOBS) --out build/mismatch
+
+# the trim logic's Icarus bench and reset test
+rtl-bench:
+	$(PYTHON) -m rubec.rtl_bench
+
+# rubec_trim through the stock ORFS flow, in build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 pending:
 	@cat signoff/pending

@@ -158,5 +158,8 @@ echo "reset_margin_ns = $&reset_margin_ns"
 echo "offset_raw_na = $&offset_raw_na"
 echo "offset_trim_na = $&offset_trim_na"
 echo "eow_err_pct = $&eow_err"
+
+* trim waveforms
+wrdata trim_trace.txt v(vdd) v(vddl) v(vout) v(vref) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(done) v(xtop.xcol.rst) v(xtop.xcol.strobe)
 .endc
 .end

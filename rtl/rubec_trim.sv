@@ -29,10 +29,12 @@ module rubec_trim (
     logic       integrating;
 
     // start synchroniser and edge detect
-    // A trim begins on the third rising clock edge after start rises.
+    // A trim begins on the third rising clock edge after start rises. The two later stages
+    // are held high while busy, so that a start rising in a trim's last two cycles is
+    // ignored rather than seen as a new rise once the trim ends.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) start_sync <= '0;
-        else        start_sync <= {start_sync[1:0], start};
+        else        start_sync <= {start_sync[1] | busy, start_sync[0] | busy, start};
     end
 
     assign start_rise = start_sync[1] && !start_sync[2];

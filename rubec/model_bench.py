@@ -1,0 +1,231 @@
+"""Model bench: block runs at the corner, the model's predictions, and the column on transistors."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .noise_post import SPECTRUM
+from .traces import TraceError, crossing, read_table, sample
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+STEP_AMPLITUDES = ("-8u", "-2u", "2u", "8u")
+STEP_START = 10e-9        # the step runs' current edge
+STEP_SPAN = 118e-9
+STEP_GRID = 0.05e-9
+
+# times in the column run, from the current step's start
+SLOPE_START = 3e-9        # after the 1 ns edge
+SLOPE_STOP = 98e-9        # before the ADC switch opens at 100.5 ns
+PEDESTAL_AT = 3e-9
+HOLD_AT = 130e-9          # HOLD read once the ADC switch is open
+
+LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                        r"no such command|unable to open|undefined parameter|cannot open", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# decks
+def compose(deck, header, netlist):
+    """A runnable deck: the bench's own lines, its includes made absolute, then the corner and cells."""
+    lines = Path(deck).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+            line = f".include {(Path(deck).parent / words[1]).resolve()}"
+        if line.strip().lower() == ".end":
+            continue
+        body.append(line)
+    return "\n".join([lines[0], *body, f'.include "{header}"', f'.include "{netlist}"', ".end", ""])
+
+
+def simulate(deck, folder, header, netlist):
+    name = Path(deck).stem
+    run = folder / f"{name}.sp"
+    run.write_text(compose(deck, header, netlist))
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = LOG_ERRORS.search(text)
+    if result.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit status {result.returncode}"
+        raise BenchError(f"{run.name}: ngspice failed ({reason}), see {log}")
+
+
+def deck_parameters(deck, names):
+    """Numbers of the deck's .param lines, in SI units."""
+    values = {}
+    for line in Path(deck).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                values[name.lower()] = value
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    result = {}
+    for name in names:
+        if name not in values:
+            raise BenchError(f"{deck}: no .param {name}")
+        match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", values[name])
+        if not match:
+            raise BenchError(f"{deck}: .param {name}={values[name]} is not a number")
+        result[name] = float(match.group(1)) * scale.get(match.group(2), 1.0)
+    return result
+
+
+# column run
+def column_windows(table, timing):
+    """Each window's times and levels from the column run; times from its current step's start."""
+    time = table["time"]
+    vdd = float(np.median(table["v(samp)"][time < timing["tw0"]]))
+    windows = []
+    for index in range(5):
+        start = timing[f"tw{index}"]
+        step = start + timing["dnom"]
+        reset_open = crossing(time, table["v(xtop.xcol.rst)"] / vdd, 0.5, start - 5e-9)
+        adc_open = crossing(time, table["v(samp)"] / vdd, 0.5, step + 50e-9)
+        vref = sample(time, table["v(vref)"], step + HOLD_AT)
+        windows.append({
+            "step": step,
+            "open": reset_open - step,
+            "adc": adc_open - step,
+            "hold": sample(time, table["v(hold)"], step + HOLD_AT) - vref,
+            "vout": lambda at, step=step: sample(time, table["v(vout)"], step + at) - sample(time, table["v(vref)"], step + at),
+        })
+    return windows
+
+
+def node_parameters(windows, test_current):
+    """The node's charge curve, the reset's pedestal and HOLD's sampling delay, from windows 0 to 2.
+
+    The rest window is taken from each test window, so the offset's drift and the pedestal drop
+    out and what is left is the test current's charge against the voltage that it made."""
+    rest, falling, rising = windows[:3]
+    times = np.arange(SLOPE_START, SLOPE_STOP, 0.5e-9)
+    delivered = test_current * (times - 0.5e-9)
+    swing_fall = np.array([falling["vout"](t) - rest["vout"](t) for t in times])
+    swing_rise = np.array([rising["vout"](t) - rest["vout"](t) for t in times])
+    voltage = np.concatenate((swing_fall[::-1], [0.0], swing_rise))
+    stored = np.concatenate((-delivered[::-1], [0.0], delivered))
+
+    # a smooth curve over the measured span
+    fit = np.polynomial.Polynomial.fit(voltage, stored, 4)
+    grid = np.linspace(voltage.min(), voltage.max(), 81)
+    curve = fit(grid)
+    if not np.all(np.diff(curve) > 0):
+        raise BenchError("the node's charge does not rise with its voltage")
+    residual = np.max(np.abs(fit(voltage) - stored)) / np.max(np.abs(stored))
+    if residual > 2e-3:
+        raise BenchError(f"the node's charge curve fits to {residual:.1e} of its span only")
+
+    # HOLD stops tracking where VOUT, with the still input's sampling pedestal, passes the level
+    # that it keeps
+    sample_pedestal = rest["hold"] - rest["vout"](rest["adc"])
+    levels, delays = [], []
+    for window in (falling, rising):
+        near = np.linspace(window["adc"] - 3e-9, window["adc"] + 3e-9, 601)
+        tracked = np.array([window["vout"](t) for t in near]) + sample_pedestal
+        delays.append(crossing(near, tracked, window["hold"], near[0], falling=window is falling) - window["adc"])
+        levels.append(window["vout"](window["adc"]))
+
+    # the reset's pedestal, with the offset's drift over the first few ns taken out
+    drift = (rest["vout"](SLOPE_STOP) - rest["vout"](SLOPE_START)) / (SLOPE_STOP - SLOPE_START)
+    pedestal = rest["vout"](PEDESTAL_AT) - drift * PEDESTAL_AT
+    return grid, curve, pedestal, np.array(levels), np.array(delays), sample_pedestal
+
+
+DECKS = ("model_dc.sp", "model_step.sp", "noise.sp", "model_column.sp")
+
+
+def evaluate(folder, corner, temp_c):
+    """The model's parameters from the block runs in folder, its predictions and the agreement."""
+    dc = read_table(folder / "model_dc.txt", ["iz", "isupply"])
+    steps = {}
+    for amplitude in STEP_AMPLITUDES:
+        table = read_table(folder / f"model_step_{amplitude}", ["iz"])
+        steps[amplitude] = table
+    step_time = np.arange(0.0, STEP_SPAN, STEP_GRID)
+    step_current = {}
+    for amplitude, table in steps.items():
+        if table["time"][-1] < STEP_START + STEP_SPAN:
+            raise BenchError(f"the {amplitude} step run ends at {table['time'][-1]:g} s")
+        step_current[float(amplitude.replace("u", "e-6"))] = np.interp(step_time, table["time"] - STEP_START, table["iz"])
+    spectrum = read_table(folder / "noise_spectrum.txt", [SPECTRUM])
+
+    timing = deck_parameters(BENCHES / "model_column.sp", ["dnom", "itest", "tw0", "tw1", "tw2", "tw3", "tw4"])
+    column = read_table(folder / "model_column.txt", ["v(vout)", "v(hold)", "v(vref)", "v(samp)", "v(xtop.xcol.rst)"])
+    windows = column_windows(column, timing)
+    node_voltage, node_charge, pedestal, levels, delays, sample_pedestal = node_parameters(windows, timing["itest"])
+
+    p = model.Parameters(
+        corner=corner, temp_c=temp_c,
+        dc_input=next(iter(dc.values())),
+        dc_current=dc["iz"], dc_supply=dc["isupply"],
+        step_time=step_time, step_current=step_current,
+        node_voltage=node_voltage, node_charge=node_charge, pedestal=pedestal,
+        sample_levels=levels, sample_delays=delays, sample_pedestal=sample_pedestal,
+        noise_frequency=next(iter(spectrum.values())), noise_density=spectrum[SPECTRUM])
+
+    # the column at -8 and +8 uA: the model with each window's own times
+    predicted, simulated = [], []
+    for window, ix in ((windows[3], -8e-6), (windows[4], 8e-6)):
+        timed = model.Window(open=window["open"], close=window["adc"])
+        predicted.append(float(model.end_of_window(p, ix, timed)))
+        simulated.append(window["hold"])
+
+    nominal = model.Window(open=windows[0]["open"], close=windows[0]["adc"])
+    figures = {
+        "agree_pct": model.agreement_pct(predicted, simulated),
+        "dr_db": model.dynamic_range_db(p, nominal),
+        "eow_model_neg8_mv": predicted[0] * 1e3,
+        "eow_column_neg8_mv": simulated[0] * 1e3,
+        "eow_model_pos8_mv": predicted[1] * 1e3,
+        "eow_column_pos8_mv": simulated[1] * 1e3,
+        "inl_model_pct": model.inl_pct(p, nominal, 21),
+        "inl_model_201_pct": model.inl_pct(p, nominal, 201),
+        "noise_model_mv": model.noise(p) * 1e3,
+        "offset_model_na": model.offset(p) * 1e9,
+        "gain_neg8": model.gain(p, -8e-6),
+        "gain_pos8": model.gain(p, 8e-6),
+        "lag_neg8_pct": float(model.lag(p, np.array([-8e-6]), nominal)[0]) * 100,
+        "lag_pos8_pct": float(model.lag(p, np.array([8e-6]), nominal)[0]) * 100,
+        "cnode_pf": model.node_capacitance(p) * 1e12,
+        "cnode_low_pf": (node_charge[1] - node_charge[0]) / (node_voltage[1] - node_voltage[0]) * 1e12,
+        "cnode_high_pf": (node_charge[-1] - node_charge[-2]) / (node_voltage[-1] - node_voltage[-2]) * 1e12,
+        "sample_delay_fall_ns": delays[0] * 1e9,
+        "sample_delay_rise_ns": delays[1] * 1e9,
+        "pedestal_mv": pedestal * 1e3,
+        "sample_pedestal_mv": sample_pedestal * 1e3,
+        "reset_open_ns": nominal.open * 1e9,
+        "window_close_ns": nominal.close * 1e9,
+    }
+    return p, figures
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner, temp_c = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        sys.exit(f"model bench: signoff's run environment is not set ({error})")
+    try:
+        for deck in DECKS:
+            simulate(BENCHES / deck, folder, header, netlist)
+        _, figures = evaluate(folder, corner, temp_c)
+    except (BenchError, TraceError, model.ModelError) as error:
+        sys.exit(f"model bench: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

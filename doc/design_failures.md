@@ -37,3 +37,9 @@ Each note gives what failed while building the first cut, its cause and the fix.
 - **Operating point by gmin stepping.** At tt the top bench's operating point needed dynamic gmin stepping. Cause: the bench held VY, VREF and VCMP at their levels while both supplies were still at zero at t = 0, which forward-biased the wells and left the unpowered latches and the ADC's hold node to gmin. Fix: the references ramp with the supplies, so at t = 0 every node sits at zero and the operating point converges directly at every corner.
 - **No solution during power-up at fast_cold.** With the extracted conveyor the top bench stopped at 0.50 us of the fast_cold run with "timestep too small", at VDD 1.8 V. Cause: the level shifters' cross-coupled latches sit balanced while both supplies ramp, until VDDL lifts their inputs, and there the circuit matrix is near singular; the D lines then snap by 2.2 V within a nanosecond. The mismatch samples at the same corner ran through. Fix: the top bench sets `.option rshunt=1e12`, a 1 TOhm shunt on every node, with which the run completes; at tt it moved the trimmed offset from 8.50 to 8.84 nA and the end-of-window error from 10.3375 to 10.3411 % FS (`make main` on 4defe5a against the same deck run with the shunt, extracted conveyor and DAC).
 - **Edges measured against a supply of zero.** The top bench first normalised the reset gate to v(vdd), which is zero at the start of the power-up ramp, so every measure failed with a division error. Fix: the edges are read against VDD measured once it is up.
+
+## Logic and model
+
+- **A start late in a trim began a second trim.** The Icarus bench found that a start rising in the last two cycles of a trim, while busy was still high, began a new trim once the first had ended (start at 28.4 us into the trim gave a new trim at 31 us). Cause: the edge detector looks at the synchroniser's later stages, which still held the rise two cycles after busy fell. Fix: both later stages are held high while busy, so a rise is seen only when start rises while idle. A start 0.25 us after done still begins on the third clock edge. The top bench raises start once, so its figures did not move.
+- **The model missed the ADC's sampling by 3 mV.** The first model put the end of the window a fixed delay after the ADC switch's gate edge, taken as the mean of two test windows, and came out 3 mV above the column at both -8 and +8 uA at tt (0.39 % FS). Cause: the switch stops tracking earlier at a high level, where its NMOS turns off first, and leaves a pedestal of its own (-2.6 mV at tt). The mean delay hid both. Fix: the model takes the pedestal from a still window and the delay at each end of the swing from the test windows, and moves the sampling by the delay at the level that VOUT reaches. The agreement went to 0.045 % FS at tt.
+- **Node capacitance as two numbers.** With one C for each direction of the swing the model's INL came to 0.06 % FS at tt against 0.22 % FS from the inl bench. Cause: the junctions on the node make C change with the voltage. Fix: the model reads a charge curve of the node, measured with a 9.5 uA test current in both directions, which took its INL to 0.165 % FS at tt.
