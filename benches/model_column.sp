@@ -3,6 +3,10 @@
 .param dnom=1.5n itest=9.5u
 .param tw0=150n tw1=450n tw2=750n tw3=1050n tw4=1350n
 
+* The column comes first, as the bias, conveyor and DAC come first in the other block decks,
+* so that a mismatch sample draws the same devices alike in every deck.
+xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cmpclk cmpout rubec_top
+
 * supplies and references
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -55,7 +59,6 @@ ibl vyb x pwl(0 0
 rbl x vyb 10meg
 cbl x vyb 0.5p
 
-xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cmpclk cmpout rubec_top
 .include ../spice/rubec_top.sp
 .include ../spice/rubec_column.sp
 .include adc_load.sp

@@ -43,3 +43,4 @@ Each note gives what failed while building the first cut, its cause and the fix.
 - **A start late in a trim began a second trim.** The Icarus bench found that a start rising in the last two cycles of a trim, while busy was still high, began a new trim once the first had ended (start at 28.4 us into the trim gave a new trim at 31 us). Cause: the edge detector looks at the synchroniser's later stages, which still held the rise two cycles after busy fell. Fix: both later stages are held high while busy, so a rise is seen only when start rises while idle. A start 0.25 us after done still begins on the third clock edge. The top bench raises start once, so its figures did not move.
 - **The model missed the ADC's sampling by 3 mV.** The first model put the end of the window a fixed delay after the ADC switch's gate edge, taken as the mean of two test windows, and came out 3 mV above the column at both -8 and +8 uA at tt (0.39 % FS). Cause: the switch stops tracking earlier at a high level, where its NMOS turns off first, and leaves a pedestal of its own (-2.6 mV at tt). The mean delay hid both. Fix: the model takes the pedestal from a still window and the delay at each end of the swing from the test windows, and moves the sampling by the delay at the level that VOUT reaches. The agreement went to 0.045 % FS at tt.
 - **Node capacitance as two numbers.** With one C for each direction of the swing the model's INL came to 0.06 % FS at tt against 0.22 % FS from the inl bench. Cause: the junctions on the node make C change with the voltage. Fix: the model reads a charge curve of the node, measured with a 9.5 uA test current in both directions, which took its INL to 0.165 % FS at tt.
+- **The model disagreed with the column under mismatch.** Run over ten mismatch samples at tt, the model missed the column by up to 4.7 % FS, by an amount that followed the sample's offset (`make mismatch` on fc4614d), while it agreed within 0.08 % FS without mismatch. Cause: ngspice draws each device's mismatch in the order in which the deck instantiates it, and the column deck placed the ADC load ahead of the column, so the same seed gave the conveyor other devices' draws than in the DC, step and noise decks. The model's offset then came from one conveyor and the column's from another. Fix: the column is the first instance of its deck, as the bias, conveyor and DAC are in the other decks. The agreement over the same ten samples is now 0.04 to 0.05 % FS.
