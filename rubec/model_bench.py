@@ -196,6 +196,8 @@ def evaluate(folder, corner, temp_c):
         "gain_neg8": model.gain(p, -8e-6),
         "gain_pos8": model.gain(p, 8e-6),
         "lag_neg8_pct": float(model.lag(p, np.array([-8e-6]), nominal)[0]) * 100,
+        "lag_neg2_pct": float(model.lag(p, np.array([-2e-6]), nominal)[0]) * 100,
+        "lag_pos2_pct": float(model.lag(p, np.array([2e-6]), nominal)[0]) * 100,
         "lag_pos8_pct": float(model.lag(p, np.array([8e-6]), nominal)[0]) * 100,
         "cnode_pf": model.node_capacitance(p) * 1e12,
         "cnode_low_pf": (node_charge[1] - node_charge[0]) / (node_voltage[1] - node_voltage[0]) * 1e12,
