@@ -20,9 +20,11 @@ rhigh vdd dhigh 1k
 
 xdac vdd 0 x ib dlow dlow dlow dlow dlow d5 dhigh dhigh dhigh dhigh dhigh b5 rubec_dac
 
-* The step cap of 20 ns keeps the reference's slow tail resolved on the 1 ms ramp too.
+* The step cap is 20 ns on the short ramp and a 5000th of the ramp on the long one, where the
+* supply moves slowly. On the 1 ms ramp at tt 200 ns gave 0.649665 nA against 0.649683 nA with
+* 20 ns, and both ramps ran in 36 s, where a 1 ms ramp at 20 ns took 8.5 minutes in the signoff run.
 .save i(vx) v(vdd)
-.tran 10n {tstop} 0 20n
+.tran 10n {tstop} 0 {max(20n, ramp / 5000)}
 
 .control
 run

@@ -95,7 +95,8 @@ xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cm
 
 * The largest step is 0.5 ns because the reset settles with a time constant of
 * 1.5 to 3 ns and the residue is read well below 0.1 % FS. A 1 ns cap moved the
-* residues by up to 0.004 % FS at tt.
+* residues by up to 0.004 % FS at tt. KLU gave 0.05425 against 0.0545 % FS at tt in 85 % of the time.
+.option klu
 .tran 0.1n {tstop} 0 0.5n
 
 .control

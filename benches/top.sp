@@ -73,8 +73,11 @@ xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cm
 * no solution there (timestep too small at 0.50 us). The shunt keeps the matrix regular; at tt it
 * moved the trimmed offset by 0.34 nA and the end-of-window error by 0.004 % FS.
 .option rshunt=1e12
-* A 10 ns step cap gave the same figures as 1 ns at every corner in 40 % of the time.
-.tran 1n 56.8u 0 10n
+* KLU and a 50 ns step cap. At tt they gave the same trimmed offset and end-of-window error
+* as SPARSE with a 10 ns cap (8.83754 nA, 10.3414 against 10.3411 % FS) in 72 % of the time,
+* and 10 ns gave the same figures as 1 ns at every corner.
+.option klu
+.tran 1n 56.8u 0 50n
 .control
 save v(vdd) v(vddl) v(win) v(vout) v(hold) v(vref) v(cm) v(samp) v(xtop.xcol.rst) v(xtop.xcol.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(done)
 run

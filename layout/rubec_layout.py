@@ -1,8 +1,11 @@
 """Draws the conveyor (rubec_ccii) and the trim DAC (rubec_dac) from the kit's PCells."""
 
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -11,6 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "layout"
 KIT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 sys.path[:0] = [str(ROOT), str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api" / "source" / "python")]
+# The kit's PCell library writes and deletes fixed file names in the temporary folder as it
+# loads, so two layout builds at once break each other. Each build gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="rubec_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 from rubec import layout_rules  # noqa: E402

@@ -66,7 +66,7 @@ Three planted faults run as `[[fault]]` entries, each a patch that signoff appli
 
 ## Running it
 
-The project needs ngspice 45 with its Icarus Verilog co-simulation (ivlng), Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, KLayout's Python module (`klayout.db`, run through `$PYTHON_EXE` where it is set), and `signoff`, the project's sign-off tool (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
+The project needs ngspice 45 with its Icarus Verilog co-simulation (ivlng), Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, Python 3 with the packages in requirements.txt, KLayout's Python module (`klayout.db`, run through `$PYTHON_EXE` where it is set), and `signoff`, the project's sign-off tool (`signoff help`). The flow's constraints also use signoff's SDC helper (`at_mean_arrival`) for the port budgets. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
 
 Set up, draw the two cells, then run the whole circuit at tt (power-up, trim, offset integration and the three windows, with its figures printed):
 
@@ -82,7 +82,7 @@ The tests of the budget, the layout rule checks and the measurement scripts:
 make test
 ```
 
-CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test`, prints `signoff/pending` and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`. `make crossings` runs every short bench, the recovery bench and the top bench once at the seven crossings of the specification's ranges (sweeps/crossings.toml, about 25 minutes on 5 cores, outside CI); `python3 doc/crossings_table.py --commit SHA` types its table into the datasheet.
+CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test`, prints `signoff/pending` and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`. `make crossings` runs every short bench, the recovery bench and the top bench once at the seven crossings of the specification's ranges (sweeps/crossings.toml, about 25 minutes on 5 cores, outside CI); `python3 doc/crossings_table.py --commit SHA` types its table into the datasheet. `make mismatch` runs the model bench at ten mismatch samples of each corner (sweeps/model_mismatch.toml, about 10 minutes on 8 cores, outside CI). `make rtl-bench` runs the trim logic's Icarus testbench and reset test, and `make flow` the stock OpenROAD flow in build/flow.
 
 Every transient bench sets its largest step on purpose, with the reason in the deck. The whole of `.ci/run` on the commit named under Results took 1675 s (28 minutes) on 8 cores, layout, tests and the four configurations included, against the specification's aim of 30 minutes; the spec check of signoff/rubec.toml took 1615 s of it, 34 of its runs being the top bench. A second run on b183faf, which changed only the docs and the plot script, printed the same values in 1774 s (30 minutes less 26 s). It was not timed on fewer cores.
 
@@ -112,10 +112,11 @@ The window that the integrator sees runs from the reset switch opening to the AD
 |---|---|
 | layout/ | `rubec_layout.py`, the klayout.db script that draws rubec_ccii and rubec_dac |
 | spice/ | one subcircuit a cell, and the assemblies rubec_column and rubec_top. `rubec_dac.sp` is typed out by `spice/rubec_dac.py`, which is the file to edit |
-| rtl/ | the trim logic and its d_cosim wrapper |
-| benches/ | ngspice decks for every row, the bench loads and the logic's co-simulation subcircuit |
-| rubec/ | the error budget and the benches' measurement scripts |
+| rtl/, tb/ | the trim logic and its d_cosim wrapper; its Icarus testbench and reset test |
+| benches/ | ngspice decks for every row, the model's block decks, the bench loads and the logic's co-simulation subcircuit |
+| rubec/ | the error budget, the model and its bench, the Icarus bench's runner and the benches' measurement scripts |
 | signoff/ | the sign-off configurations (the whole readout, each drawn cell alone, the crossings' kept rows), the locked limits and the pending list |
-| sweeps/ | the crossings sweep run by `make crossings` |
+| sweeps/ | the crossings sweep run by `make crossings` and the mismatch sweep of the model run by `make mismatch` |
+| flow/ | the ORFS configuration, constraints and `flow.py`, which runs the stock flow on rubec_trim |
 | tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults' patches in tests/faults/ |
 | doc/ | datasheet, design review, design failures, the plot script and the crossings table's script |
