@@ -1,7 +1,7 @@
 RUBEC design review
 ===================
 
-The plan was reviewed against the specification before design work, by hand arithmetic and without simulation. Each finding below changed the plan. The last column names the test or run in this repository that shows the case, or says plainly that its part is not built yet. Its figures come from the signoff run on 4fd7647 that the README names, with the conveyor and the DAC extracted, unless a figure says otherwise.
+The plan was reviewed against the specification before design work, by hand arithmetic and without simulation. Each finding below changed the plan. The last column names the test or run in this repository that shows the case, or says plainly that its part is not built yet. Its figures come from the signoff run on fb7a5bb that the README names, with the conveyor and the DAC extracted, unless a figure says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed against the specification before design work, by hand arit
      - When the current steps at the window's start each mirror side loses C times its change of Vgs, which grows on one side and shrinks on the other, so the lost charge is not a pure gain error (about 0.3 % FS of bow with 40 um^2 mirrors).
      - Blocks inl
      - The current steps at each window's start in the inl and top benches, and the error budget carries the lag that changes with amplitude as its own INL term.
-     - inl bench with stepped windows (at most 0.317 % FS, extracted); ``python3 -m rubec.budget`` lag term, which also picks IQ = 1.5 IB for it. The comparison against step runs at +-2 and +-8 uA comes with the model, not built yet.
+     - inl bench with stepped windows (at most 0.317 % FS, extracted); ``python3 -m rubec.budget`` lag term, which also picks IQ = 1.5 IB for it. The model bench's step runs at +-2 and +-8 uA at every corner: the lag falls from 6.78 and 6.79 % at -2 and +2 uA to 6.66 and 6.69 % at -8 and +8 uA at tt, and by at most 0.26 % of the charge over the corners (slow_cold), so the bow is smaller than the 0.3 % FS feared.
    * - 4
      - A pointwise gain Iz/Ix counts offset at small inputs (a 1 % N/P difference gives 1.05 or 0.95 at +-1 uA), and a 10 MOhm bitline resistance returned to VSS adds 150 nA.
      - Blocks gain_min and gain_max, corrupts offset_raw_na
@@ -36,7 +36,7 @@ The plan was reviewed against the specification before design work, by hand arit
      - Keeping a bit while VOUT > VREF ends the search on the largest code whose net current is still negative, so the residual lies in (-25, 0] nA and the worst seed nears 42 nA at slow_hot.
      - Degrades the trimmed_offset margin
      - The comparator reference is VREF - 20 mV from the bench, half an LSB over 2 us, which centres the residual on zero.
-     - top bench at tt, slow_hot and fast_cold with 10 seeds each (worst 11.1 nA, extracted). The Icarus bench over many offsets is not built yet.
+     - top bench at tt, slow_hot and fast_cold with 10 seeds each (worst 11.1 nA, extracted). The Icarus testbench (tb/rubec_trim_tb.sv, rows logic_failures and logic_checks) checks the final code against an independent calculation over offsets of both signs that reach every code from 0 to 63, with the comparator's offset drawn for each trim: 2133 checks, none failed.
    * - 6
      - At cap wcs the MIM alone is 1.375 pF and the node 1.48 pF, a gain of -15.5 % against 1.25 pF, so with the slow-corner lag the error reaches 20 to 21.5 % FS.
      - Blocks function at slow_hot and slow_cold
@@ -45,18 +45,18 @@ The plan was reviewed against the specification before design work, by hand arit
    * - 7
      - A model that leaves out the ADC's 50 fF, takes one time constant from the ac bench and ignores the skew of int_rst cannot agree within 1 % FS.
      - Blocks model_agreement
-     - The model will take the node capacitance with its loads, the charge lost for each sign and amplitude from step runs, and the window timed at the reset switch's gate.
-     - Not run yet: the model is not built (signoff/pending).
+     - The model takes the node's charge curve measured on the whole column, the charge lost for each sign and amplitude from step runs, and the window timed at the reset switch's gate. Building it showed one more term of the same size: the ADC switch's sampling delay and pedestal, which the model now takes from the same column run (doc/design_failures.md).
+     - model bench at every corner, row model_agreement: 0.043, 0.056, 0.079 and 0.050 % FS at tt, slow_hot, fast_cold and slow_cold (limit 1 % FS, extracted).
    * - 8
      - Random N/P mirror mismatch bows the transfer curve by about 0.3 % FS per sigma, which the trim cannot remove and the inl row, run without mismatch, cannot see.
      - Gap in verification
-     - The model will report the INL from mismatch, with the mismatch taken from the top bench's seeded runs. No limit changes.
-     - Not run yet: the model is not built (signoff/pending).
+     - The model reports the INL from mismatch. The mismatch is taken from seeded runs of the model bench's own block decks rather than from the top bench's, so that each sample's DC transfer carries its N/P mirror difference into the model. No limit changes.
+     - ``make mismatch`` on f744afb, ten samples at each corner: the model's INL over 201 inputs is at most 0.289, 0.433, 0.180 and 0.520 % FS at tt, slow_hot, fast_cold and slow_cold (sigma 0.045 to 0.100 % FS), so mismatch adds up to about 0.17 % FS. The worst sample at slow_cold is above 0.5 % FS; the datasheet reports it. The model agrees with the column within 0.09 % FS at every sample.
    * - 9
      - A registered int_rst cannot make a 100 ns window from a 1 MHz clock.
      - Blocks every windowed row in normal mode
      - In normal mode int_rst is the inverse of win through gates alone.
-     - top bench windows of 100 ns at every corner, cosimulated with the logic. The Icarus check that int_rst follows win between clock edges is not built yet.
+     - top bench windows of 100 ns at every corner, cosimulated with the logic. The Icarus testbench places a 100 ns win pulse between two rising clock edges and checks that int_rst falls and rises with it, with no clock edge involved (row logic_failures, none failed).
    * - 10
      - A user who holds win high for exactly 100 ns lets the reset close about 3 ns before the ADC switch opens, because the shifter's delays differ, and the ADC keeps only about 60 % of the output.
      - Degrades every windowed output in the user's hands
@@ -111,7 +111,7 @@ The first cut (commit a8882fe) was reviewed as netlists and waveforms, with tria
      - ``.tran 1n 56.8u`` made 1 ns the largest step, so a top run took 369 to 707 s and the signoff run 44 minutes on 8 cores.
      - CI over its 30-minute aim
      - Every transient bench sets its largest step, with the reason in the deck. The top bench's figures with a 10 ns step against 1 ns at a8882fe: end-of-window error 9.23104 against 9.23118 % FS at tt, 8.0903 against 8.09031 at slow_hot, 10.2143 against 10.2146 at fast_cold, 7.90862 against 7.9085 at slow_cold, offsets equal within 1e-4 nA; the inl bench with a 2 ns step gave 0.20927 against 0.2081 % FS at tt.
-     - ``.ci/run`` on a clean clone of 4fd7647 took 1675 s on 8 cores, layout, tests and the four configurations included, of which 1615 s the spec check of signoff/rubec.toml; a second run on b183faf took 1774 s with the same values (README).
+     - ``.ci/run`` on a clean clone of 4fd7647 took 1675 s on 8 cores. The model, rtl and flow benches and two more faults then took it to 2272 s on 2273455, so the top and recovery benches went to KLU, the top bench to a 50 ns cap and the DAC settling bench's cap to a 5000th of its ramp; on fb7a5bb ``.ci/run`` took 1617 s, of which 1374 s the spec check and 189 s the faults of signoff/rubec.toml, and every one of its 107 values was within 0.0013 nA and 0.0003 % FS of 2273455's (README).
    * - R8
      - doc/plots.py imports matplotlib, which requirements.txt did not list.
      - A new user's plot run fails

@@ -21,7 +21,7 @@ The design follows the trade of current range against noise and mismatch distort
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on a clean clone of commit 4fd7647, with an empty HOME. The conveyor (rubec_ccii) and the trim DAC (rubec_dac) are drawn by `layout/rubec_layout.py` and simulated from their extracted layout, capacitance only; the other cells are simulated from their schematics (netlists with junction areas and estimated wire loads). The From column says which netlists a row's bench ran on. signoff's own table labels every row of this run "on the schematic", and labels a row plainly "met" only in the drawn cells' own configurations, where the one cell of the bench is extracted. The model is not built yet. The datasheet (doc/datasheet.md) gives each figure at every corner.
+Every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on a clean clone of commit fb7a5bb, with an empty HOME. The conveyor (rubec_ccii) and the trim DAC (rubec_dac) are drawn by `layout/rubec_layout.py` and simulated from their extracted layout, capacitance only; the other cells are simulated from their schematics (netlists with junction areas and estimated wire loads). The From column says which netlists a row's bench ran on. signoff's own table labels every row of this run "on the schematic", and labels a row plainly "met" only in the drawn cells' own configurations, where the one cell of the bench is extracted. The model's figures come from the model bench in the same run, which makes its block runs on the same netlists. The datasheet (doc/datasheet.md) gives each figure at every corner.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
@@ -41,13 +41,18 @@ Every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on a
 | function | ≤ 20 % FS | 11.43 % FS | fast_cold | extracted conveyor and DAC, whole circuit with its logic |
 | dac_settling (own row) | ≤ 5 nA | 3.54 nA | slow_hot, 1 µs ramp | extracted DAC |
 | recovery (own row) | ≤ 0.5 % FS | 0.056 % FS | fast_cold | extracted conveyor and DAC, whole column |
-| model_agreement | ≤ 1 % FS | not measured | | the model is not built yet |
-| logic_failures, logic_checks, logic_reset | 0, ≥ 64, 0 | not measured | | the Icarus bench and reset test are not built yet |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0 ns, ≥ 0 ns | not measured | | the flow is not built yet |
+| model_agreement | ≤ 1 % FS | 0.079 % FS | fast_cold | model against the whole column at ±8 µA, extracted conveyor and DAC |
+| model_inl (own row) | ≤ 0.5 % FS | 0.347 % FS | slow_cold | model, 201 inputs from −10 to +10 µA |
+| logic_failures | 0 | 0 | | Icarus testbench of rubec_trim around the model's column |
+| logic_checks | ≥ 64 | 2133 | | the same testbench, every trim code reached |
+| logic_reset | 0 | 0 | | Icarus reset test with every input at x |
+| flow_violations | 0 | 0 | | rubec_trim routed by the stock ORFS flow |
+| flow_slack_slow | ≥ 0 ns | 0.390 ns | slow, 1.08 V, 125 C, 5 % derate | hold, from the flow's extraction |
+| flow_slack_fast | ≥ 0 ns | 0.164 ns | fast, 1.32 V, −40 C, 5 % derate | hold, from the flow's extraction |
 | untrimmed_offset_sigma (stretch) | ≤ 100 nA | 190 nA, unmet | fast_cold, 10 samples | extracted conveyor and DAC |
-| dynamic_range (stretch) | ≥ 62 dB | not measured | | the model is not built yet |
+| dynamic_range (stretch) | ≥ 62 dB | 62.3 dB | fast_cold | model, full-scale sine over the noise on the real node |
 
-The run ends in `SIGNOFF OPEN`: every row that is not met stands in `signoff/pending`, each because its part is not built yet (the model, the logic's Icarus bench and reset test, the flow, and their two planted faults). The stretch row for the untrimmed offset is missed, at 190 nA sigma at fast_cold, because IQ was raised to 1.5 IB to hold the amplitude-dependent lag. It gates nothing and the trim absorbs it; signoff/pending names it in its comments, since signoff does not take a stretch row as a pending row.
+The run ends in `SIGNOFF PASS`. Every binding row is met and every part of the specification is built, so signoff/pending holds no row. The stretch row for the untrimmed offset is missed, at 190 nA sigma at fast_cold, because IQ was raised to 1.5 IB to hold the amplitude-dependent lag. It gates nothing and the trim absorbs it (4.6 sigma of range at fast_cold); signoff/pending names it in its comments, since signoff does not take a stretch row as a pending row. Over ten mismatch samples of each corner (`make mismatch`, outside CI) the model's INL reaches 0.52 % FS at slow_cold in the worst sample, which the datasheet reports.
 
 The same run signs off the drawn cells alone (`signoff/rubec_ccii.toml` and `signoff/rubec_dac.toml`, each SIGNOFF PASS: DRC with no error, LVS a match, extraction, one row on the block alone and an LVS fault), and the noise row at the crossings where it was tightest (`signoff/rubec_crossings.toml`, SIGNOFF PASS).
 
@@ -62,11 +67,11 @@ The same run signs off the drawn cells alone (`signoff/rubec_ccii.toml` and `sig
 
 `make layout` runs the script with $PYTHON_EXE (klayout.db) and writes build/layout/CELL.gds and a PNG of each cell; no GDS is committed. The two PNGs above are copies of that output from the run named above. The script also measures two of the kit's rules itself: latch-up distance LU.b (farthest N+ from a substrate tie 9.36 µm in rubec_ccii and 11.55 µm in rubec_dac, at most 20 µm) and the spacing beside wide metal (no violation in either cell); tests/test_layout_rules.py plants one violation of each in a small layout and sees it fail.
 
-Three planted faults run as `[[fault]]` entries, each a patch that signoff applies to a copy and whose first lines say that it is a deliberate test bug: the conveyor's NMOS output cascode drawn with its gate on the mirror gate (signoff/rubec_ccii.toml) and the DAC's LSB unit drawn on the D1 code lines (signoff/rubec_dac.toml), both caught by LVS, and a PMOS mirror output device 0.2 µm too long in the netlist and the layout alike, so that LVS still matches, caught by the dc row gain_min (signoff/rubec.toml). The model's fault and the logic's fault come with their parts.
+Five planted faults run as `[[fault]]` entries, each a patch that signoff applies to a copy and whose first lines say that it is a deliberate test bug: the conveyor's NMOS output cascode drawn with its gate on the mirror gate (signoff/rubec_ccii.toml) and the DAC's LSB unit drawn on the D1 code lines (signoff/rubec_dac.toml), both caught by LVS; a PMOS mirror output device 0.2 µm too long in the netlist and the layout alike, so that LVS still matches, caught by the dc row gain_min; the NMOS mirror output device drawn 14 µm wide instead of 15 µm, netlist and layout alike, which moves the model's DC transfer and is caught by the model's INL row model_inl; and the trim keeping each bit on the inverted decision, caught by the Icarus testbench's row logic_failures (the last three in signoff/rubec.toml).
 
 ## Running it
 
-The project needs ngspice 45 with its Icarus Verilog co-simulation (ivlng), Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, Python 3 with the packages in requirements.txt, KLayout's Python module (`klayout.db`, run through `$PYTHON_EXE` where it is set), and `signoff`, the project's sign-off tool (`signoff help`). The flow's constraints also use signoff's SDC helper (`at_mean_arrival`) for the port budgets. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
+The project needs ngspice 45 with its Icarus Verilog co-simulation (ivlng), Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, Python 3 with the packages in requirements.txt, KLayout's Python module (`klayout.db`, run through `$PYTHON_EXE` where it is set), and `signoff`, the project's sign-off tool (`signoff help`). The flow's constraints also use signoff's SDC procedure `at_mean_arrival` for the port budgets. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
 
 Set up, draw the two cells, then run the whole circuit at tt (power-up, trim, offset integration and the three windows, with its figures printed):
 
@@ -84,7 +89,7 @@ make test
 
 CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test`, prints `signoff/pending` and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`. `make crossings` runs every short bench, the recovery bench and the top bench once at the seven crossings of the specification's ranges (sweeps/crossings.toml, about 25 minutes on 5 cores, outside CI); `python3 doc/crossings_table.py --commit SHA` types its table into the datasheet. `make mismatch` runs the model bench at ten mismatch samples of each corner (sweeps/model_mismatch.toml, about 10 minutes on 8 cores, outside CI). `make rtl-bench` runs the trim logic's Icarus testbench and reset test, and `make flow` the stock OpenROAD flow in build/flow.
 
-Every transient bench sets its largest step on purpose, with the reason in the deck. The whole of `.ci/run` on the commit named under Results took 1675 s (28 minutes) on 8 cores, layout, tests and the four configurations included, against the specification's aim of 30 minutes; the spec check of signoff/rubec.toml took 1615 s of it, 34 of its runs being the top bench. A second run on b183faf, which changed only the docs and the plot script, printed the same values in 1774 s (30 minutes less 26 s). It was not timed on fewer cores.
+Every transient bench sets its largest step on purpose, with the reason in the deck. The whole of `.ci/run` on the commit named under Results took 1617 s (27 minutes) on 8 cores, layout, tests and the four configurations included, against the specification's aim of 30 minutes. The spec check of signoff/rubec.toml took 1374 s of it, 34 of its runs being the top bench, and its five planted faults 189 s. The run before it, on 2273455, took 2272 s; the top and recovery benches then went to KLU, the top bench's step cap from 10 to 50 ns and the DAC settling bench's to a 5000th of its ramp, and every value of the spec check moved by at most 0.0013 nA and 0.0003 % FS. It was not timed on fewer cores.
 
 ## Logic ports
 
@@ -100,7 +105,7 @@ Every transient bench sets its largest step on purpose, with the reason in the d
 | cmp_clk | out | comparator strobe |
 | busy, done | out | trim running, trim finished since the last reset |
 
-The window that the integrator sees runs from the reset switch opening to the ADC switch opening, so it starts one logic, buffer and shifter delay after win rises (see the datasheet for that delay at each corner). A column controller keeps three rules, which the recovery bench runs (figures from the signoff run on 4fd7647 named under Results, extracted conveyor and DAC):
+The window that the integrator sees runs from the reset switch opening to the ADC switch opening, so it starts one logic, buffer and shifter delay after win rises (see the datasheet for that delay at each corner). A column controller keeps three rules, which the recovery bench runs (figures from the signoff run on fb7a5bb named under Results, extracted conveyor and DAC):
 
 - The bitline current starts after the reset has opened. Current that flows while the reset is closed parks VOUT at VREF − Ix·Ron: −13.9 mV at +10 µA and +11.9 mV at −10 µA at tt.
 - The reset lasts at least 25 ns, at every corner. Windows at +10, −10, +20 (overload) and 0 µA back to back with 25 ns resets differ from the same windows after 300 ns resets by at most 0.056 % FS at the four corners (limit 0.5 % FS).

@@ -2,7 +2,7 @@
 
 RUBEC reads one column of an analog in-memory-compute array on IHP SG13G2. The bitline current, up to ±10 µA of either sign, flows into X of a class AB CCII+ conveyor, which holds X at the Y voltage and copies the current to Z. Z discharges (for a positive current) a 1.25 pF integrating node for a 100 ns window, so the output at the end of the window is VOUT − VREF = −Ix·T/C, and ±10 µA gives ∓0.8 V. At start-up a 6-bit SAR trims the conveyor's offset with a current DAC into X.
 
-Unless a line says otherwise, every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on commit CIRUN. In that run the conveyor (rubec_ccii) and the trim DAC (rubec_dac) are simulated from their extracted layout (capacitance only), and the bias, integrator, comparator and level shifters from their schematic netlists with junction areas and estimated wire loads; a figure of a bench without the conveyor or the DAC is a schematic figure and says so. Figures of the model say so; the model bench makes its block runs on the same netlists in the same signoff run. The model over mismatch comes from `make mismatch` on commit f744afb, and the crossings from `make crossings` on commit a68ee95, with the same netlists and the same circuits; the crossings' top bench ran without the 1 TΩ node shunt that commit 9e6303c added for the fast_cold power-up. Budget figures come from `python3 -m rubec.budget` and say so.
+Unless a line says otherwise, every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on commit fb7a5bb. In that run the conveyor (rubec_ccii) and the trim DAC (rubec_dac) are simulated from their extracted layout (capacitance only), and the bias, integrator, comparator and level shifters from their schematic netlists with junction areas and estimated wire loads; a figure of a bench without the conveyor or the DAC is a schematic figure and says so. Figures of the model say so; the model bench makes its block runs on the same netlists in the same signoff run. The model over mismatch comes from `make mismatch` on commit f744afb, and the crossings from `make crossings` on commit a68ee95, with the same netlists and the same circuits; the crossings' top bench ran without the 1 TΩ node shunt that commit 9e6303c added for the fast_cold power-up. Budget figures come from `python3 -m rubec.budget` and say so.
 
 ## Operating conditions
 
@@ -31,6 +31,8 @@ Unless a line says otherwise, every figure below comes from `signoff run signoff
 
 `layout/rubec_layout.py` draws rubec_ccii and rubec_dac from the kit's PCells (`make layout`). Both pass DRC with no error, match in LVS and are extracted with capacitance only, each in its own configuration (signoff/rubec_ccii.toml, signoff/rubec_dac.toml, SIGNOFF PASS in the run above). Alone, the drawn conveyor's least DC gain is 0.9999 at slow_hot and the drawn DAC's range 0.780 µA at tt.
 
+The drawn core, the two cells together, covers 63125 µm² (rubec_ccii.area_um2 and rubec_dac.area_um2 in their configurations' runs). The trim logic, placed and routed on its own by the stock flow, takes 2226 µm² of cells (see Trim logic).
+
 | Cell | Area (µm²) | Latch-up distance LU.b, farthest N+ from a tie (µm, at most 20) | Wide-metal spacing |
 |---|---|---|---|
 | rubec_ccii | 7905 | 9.36 | no violation |
@@ -49,13 +51,13 @@ The supplies come up first. The startup bench finds the bias reference at 4.05 t
 | Code-32 DAC current at the MSB step against its settled value (nA, at most 5) | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
 | 1 µs supply ramp | 0.91 | 3.54 | 0.22 | 2.34 |
-| 1 ms supply ramp | 0.65 | 0.0001 | 0.84 | 0.00001 |
+| 1 ms supply ramp | 0.65 | 0.0001 | 0.84 | 0.00002 |
 
 Each step resets the integrator for one cycle with the trial bit set, integrates for exactly 2 µs at zero input, strobes the comparator, and keeps the bit when VOUT was above VCMP. Because VCMP is half an LSB below VREF (20 mV over 2 µs on 1.25 pF), the search ends with its residual centred on zero. The reset stays open through the strobe cycle, so it is open for 3 µs of each 5 µs step.
 
 ![Trim code and VOUT at tt](plots/trim.png)
 
-The plot is drawn by `python3 doc/plots.py trim RUN --netlists "extracted conveyor and DAC, others schematic" --label LABEL` from trim_trace.txt, which the top bench writes; the one shown comes from `signoff sim signoff/rubec.toml top --corner tt` on 56f1ba9 with that line added, whose figures equal the signoff run's. At tt the six strobes read codes 32, 48, 40, 36, 34 and 33 and the trim keeps 32.
+The plot is drawn by `python3 doc/plots.py trim RUN --netlists "extracted conveyor and DAC, others schematic" --label LABEL` from trim_trace.txt, which the top bench writes, here from its nominal run at tt in the signoff run named above. At tt the six strobes read codes 32, 48, 40, 36, 34 and 33 and the trim keeps 32.
 
 ### Trim coverage
 
@@ -87,7 +89,7 @@ A column controller keeps three rules, which the recovery bench runs at every co
 
 | Recovery bench | Limit | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
-| Window after window with 25 ns resets, worst change (% FS) | ≤ 0.5 | 0.055 | 0.024 | 0.056 | 0.043 |
+| Window after window with 25 ns resets, worst change (% FS) | ≤ 0.5 | 0.054 | 0.024 | 0.056 | 0.043 |
 | Reset, gate closing to gate opening (ns) | | 24.8 | 24.8 | 24.8 | 24.8 |
 | VOUT parked by +10 µA through the closed reset (mV) | | −13.9 | −23.1 | −9.9 | −19.1 |
 | VOUT parked by −10 µA through the closed reset (mV) | | +11.9 | +21.1 | +7.9 | +17.2 |
@@ -121,7 +123,7 @@ The end-of-window error is mostly the conveyor's lag (about 5 % of the charge is
 
 ![INL at four corners](plots/inl.png)
 
-The plot is drawn by `python3 doc/plots.py inl build/signoff/rubec --label "signoff run on CIRUN" --netlists "extracted conveyor and DAC"` from the inl bench tables of the run above.
+The plot is drawn by `python3 doc/plots.py inl build/signoff/rubec --label "signoff run on fb7a5bb" --netlists "extracted conveyor and DAC"` from the inl bench tables of the run above.
 
 ![Output current noise at tt](plots/noise.png)
 
@@ -167,7 +169,7 @@ The same column run then integrates −8 µA and +8 µA from the bitline model i
 
 ![Conveyor step response at tt](plots/step.png)
 
-The step runs at tt, drawn by `python3 doc/plots.py step RUN --netlists "extracted conveyor and DAC"` from the model bench's files in the signoff run named above. The conveyed current settles to 1 % in about 15 ns. The shortfall that remains in the window is the lag λ, about 6.7 % of the charge at tt, and it differs by about 0.1 % of the charge between 2 and 8 µA, which is the lag's share of the INL.
+The step runs at tt, drawn by `python3 doc/plots.py step RUN --netlists "extracted conveyor and DAC"` from the model bench's files in the signoff run named above. The conveyed current comes within 1 % of its DC value in under 20 ns. The shortfall that remains in the window is the lag λ, about 6.7 % of the charge at tt, and it differs by about 0.1 % of the charge between 2 and 8 µA, which is the lag's share of the INL.
 
 The equations follow the signal. With the step starting at t = 0, the reset gate opening at t_open and the ADC gate closing at t_close, Z takes the charge
 
@@ -210,7 +212,7 @@ The plan's review noted that random N/P mirror mismatch bows the transfer curve,
 | Model INL over 201 inputs, worst sample (% FS) | 0.289 | 0.433 | 0.180 | 0.520 |
 | Model against the column, worst sample (% FS) | 0.054 | 0.080 | 0.086 | 0.070 |
 
-The model still agrees with the column at every sample, within 0.09 % FS. The mismatch adds up to about 0.17 % FS to the INL at the worst sample (sample 5 at every corner, whose offset is among the largest), less than the 0.3 % FS per sigma that the plan estimated. That sample reaches 0.52 % FS at slow_cold, above the 0.5 % FS that the inl row holds without mismatch, so a column with a mismatch of that size would miss the INL limit at slow_cold by 0.02 % FS. The run's own row on it (model_inl_mismatch) fails there, and the failure is recorded here. The locked inl row, on the circuit without mismatch, is met.
+The model still agrees with the column at every sample, within 0.09 % FS. The mismatch adds up to about 0.17 % FS to the INL at the worst sample (sample 5 at tt, slow_hot and slow_cold, whose offset is among the largest, and sample 2 at fast_cold), less than the 0.3 % FS per sigma that the plan estimated. That sample reaches 0.52 % FS at slow_cold, above the 0.5 % FS that the inl row holds without mismatch, so a column with a mismatch of that size would miss the INL limit at slow_cold by 0.02 % FS. The run's own row on it (model_inl_mismatch) fails there, and the failure is recorded here. The locked inl row, on the circuit without mismatch, is met.
 
 ## Trim logic
 
@@ -229,7 +231,7 @@ Its own testbench (`tb/rubec_trim_tb.sv`, run by `python3 -m rubec.rtl_bench`, b
 
 The bench found one fault in the first RTL: a start rising in the last two cycles of a trim began a second trim once the first had ended. The synchroniser's later stages are now held while busy (doc/design_failures.md). Note that int_rst stays low through the strobe cycle, so the reset is open for 3 µs of each 5 µs step, and that after reset int_rst is !win, so it is unknown while win is unknown.
 
-`python3 flow/flow.py` (bench `flow`, and `make flow`) takes rubec_trim through the kit's stock OpenROAD flow on ihp-sg13g2 with flow/config.mk and flow/constraint.sdc: 120 cells and 2044 µm² after synthesis, 2226 µm² placed (24 % of a 100 µm core, which the platform's power ring needs) in a 140 µm square die. Slack is read from the routed database with the flow's extraction, one corner's Liberty at a time, with a 5 % derate. The port budgets count from the clock's mean arrival at the registers, through signoff's SDC helper, so the flow depends on the installed signoff tool.
+`python3 flow/flow.py` (bench `flow`, and `make flow`) takes rubec_trim through the kit's stock OpenROAD flow on ihp-sg13g2 with flow/config.mk and flow/constraint.sdc: 120 cells and 2044 µm² after synthesis, 2226 µm² placed (24 % of a 100 µm core, which the platform's power ring needs) in a 140 µm square die. Slack is read from the routed database with the flow's extraction, one corner's Liberty at a time, with a 5 % derate. The port budgets count from the clock's mean arrival at the registers, through signoff's SDC procedure at_mean_arrival, so the flow depends on the installed signoff tool.
 
 ## Against the budget
 

@@ -44,3 +44,5 @@ Each note gives what failed while building the first cut, its cause and the fix.
 - **The model missed the ADC's sampling by 3 mV.** The first model put the end of the window a fixed delay after the ADC switch's gate edge, taken as the mean of two test windows, and came out 3 mV above the column at both -8 and +8 uA at tt (0.39 % FS). Cause: the switch stops tracking earlier at a high level, where its NMOS turns off first, and leaves a pedestal of its own (-2.6 mV at tt). The mean delay hid both. Fix: the model takes the pedestal from a still window and the delay at each end of the swing from the test windows, and moves the sampling by the delay at the level that VOUT reaches. The agreement went to 0.045 % FS at tt.
 - **Node capacitance as two numbers.** With one C for each direction of the swing the model's INL came to 0.06 % FS at tt against 0.22 % FS from the inl bench. Cause: the junctions on the node make C change with the voltage. Fix: the model reads a charge curve of the node, measured with a 9.5 uA test current in both directions, which took its INL to 0.165 % FS at tt.
 - **The model disagreed with the column under mismatch.** Run over ten mismatch samples at tt, the model missed the column by up to 4.7 % FS, by an amount that followed the sample's offset (`make mismatch` on fc4614d), while it agreed within 0.08 % FS without mismatch. Cause: ngspice draws each device's mismatch in the order in which the deck instantiates it, and the column deck placed the ADC load ahead of the column, so the same seed gave the conveyor other devices' draws than in the DC, step and noise decks. The model's offset then came from one conveyor and the column's from another. Fix: the column is the first instance of its deck, as the bias, conveyor and DAC are in the other decks. The agreement over the same ten samples is now 0.04 to 0.05 % FS.
+- **A planted fault's layout build failed.** In the signoff run on 2273455 the fault that narrows MNM2 could not be judged, because its `make layout` stopped in the kit's PCell library with a missing /tmp/via_stack_code_pre.py. Cause: signoff builds the two layout faults at once, and the library writes and deletes fixed file names in the temporary folder as it loads. Fix: the layout script gives each build a temporary folder of its own; two builds at once then both completed.
+- **Sign-off over its 30 minutes.** The same run took 2272 s for the whole of `.ci/run` on 8 cores, 2194 s of it the spec check of signoff/rubec.toml. Cause: the model, rtl and flow benches came on top of a run near its limit, and the last runs to start were the DAC settling bench's 1 ms ramps (8.5 minutes each at a 20 ns step cap) and the recovery bench. Fix: the top and recovery benches run on KLU, the top bench with a 50 ns step cap, and the DAC settling bench's cap follows its ramp; each change was compared at tt first, and the next signoff run compares every value (README).
