@@ -1,4 +1,4 @@
-* RUBEC model: conveyor DC transfer with its supply current
+* RUBEC model: conveyor DC transfer
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -15,11 +15,7 @@ rbl x vys 10meg
 cbl x vys 0.5p
 
 xbias vdd vss ib1 ib2 rubec_bias
-
-* The conveyor's own supply is sensed. Its change with Ix is twice the change of the
-* NMOS follower's current, because the PMOS mirror carries that current on both sides.
-vsupply vdd vddc 0
-xdut vddc vss y x z ib1 rubec_ccii
+xdut vdd vss y x z ib1 rubec_ccii
 
 * trim DAC on X at code 32
 xdac vdd vss x ib2 dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dlo rubec_dac
@@ -29,15 +25,14 @@ vdlo dlo 0 0
 * Z held at VREF
 vzs z vref 0
 
-.save v(x) i(vzs) i(vsupply)
+.save v(x) i(vzs)
 
 .control
 set wr_singlescale
 set wr_vecnames
 dc ibl -10u 10u 0.25u
 let iz = -i(vzs)
-let isupply = i(vsupply)
-wrdata model_dc.txt iz isupply v(x)
+wrdata model_dc.txt iz v(x)
 .endc
 
 .end

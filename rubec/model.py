@@ -35,7 +35,6 @@ class Parameters:
     """Block runs at one corner.
 
     dc_input, dc_current: the conveyor's DC transfer, Iz into Z against Ix into X, with Z at VREF
-    dc_supply: the conveyor's own supply current over the same sweep
     step_time, step_current: Iz after a current step into X that starts at t = 0, for each amplitude
     node_voltage, node_charge: charge put on the integrating node against VOUT - VREF, rising
     pedestal: the step of VOUT as the reset switch opens
@@ -48,7 +47,6 @@ class Parameters:
     temp_c: float
     dc_input: np.ndarray
     dc_current: np.ndarray
-    dc_supply: np.ndarray
     step_time: np.ndarray
     step_current: dict
     node_voltage: np.ndarray
@@ -63,7 +61,7 @@ class Parameters:
     def __post_init__(self):
         if len(self.dc_input) < 3 or not np.all(np.diff(self.dc_input) > 0):
             raise ModelError("the DC sweep needs three or more rising inputs")
-        if len(self.dc_current) != len(self.dc_input) or len(self.dc_supply) != len(self.dc_input):
+        if len(self.dc_current) != len(self.dc_input):
             raise ModelError("the DC sweep's columns differ in length")
         if not self.dc_input[0] < 0.0 < self.dc_input[-1]:
             raise ModelError("the DC sweep must span zero")

@@ -94,7 +94,6 @@ def column_windows(table, timing):
         adc_open = crossing(time, table["v(samp)"] / vdd, 0.5, step + 50e-9)
         vref = sample(time, table["v(vref)"], step + HOLD_AT)
         windows.append({
-            "step": step,
             "open": reset_open - step,
             "adc": adc_open - step,
             "hold": sample(time, table["v(hold)"], step + HOLD_AT) - vref,
@@ -147,7 +146,7 @@ DECKS = ("model_dc.sp", "model_step.sp", "noise.sp", "model_column.sp")
 
 def evaluate(folder, corner, temp_c):
     """The model's parameters from the block runs in folder, its predictions and the agreement."""
-    dc = read_table(folder / "model_dc.txt", ["iz", "isupply"])
+    dc = read_table(folder / "model_dc.txt", ["iz"])
     steps = {}
     for amplitude in STEP_AMPLITUDES:
         table = read_table(folder / f"model_step_{amplitude}", ["iz"])
@@ -168,7 +167,7 @@ def evaluate(folder, corner, temp_c):
     p = model.Parameters(
         corner=corner, temp_c=temp_c,
         dc_input=next(iter(dc.values())),
-        dc_current=dc["iz"], dc_supply=dc["isupply"],
+        dc_current=dc["iz"],
         step_time=step_time, step_current=step_current,
         node_voltage=node_voltage, node_charge=node_charge, pedestal=pedestal,
         sample_levels=levels, sample_delays=delays, sample_pedestal=sample_pedestal,

@@ -27,7 +27,7 @@ def ideal(gain=1.0, offset=0.0, tau=0.0, c_low=C, c_high=C, delays=(0.0, 0.0), s
     charge = np.where(voltage < 0, c_low * voltage, c_high * voltage)
     return model.Parameters(
         corner="tt", temp_c=27.0,
-        dc_input=dc_input, dc_current=offset + transfer(dc_input), dc_supply=np.zeros_like(dc_input),
+        dc_input=dc_input, dc_current=offset + transfer(dc_input),
         step_time=time, step_current=steps,
         node_voltage=voltage, node_charge=charge, pedestal=0.0,
         sample_levels=np.array([-0.6, 0.6]), sample_delays=np.array(delays), sample_pedestal=sample_pedestal,
