@@ -111,7 +111,7 @@ The first cut (commit a8882fe) was reviewed as netlists and waveforms, with tria
      - ``.tran 1n 56.8u`` made 1 ns the largest step, so a top run took 369 to 707 s and the signoff run 44 minutes on 8 cores.
      - CI over its 30-minute aim
      - Every transient bench sets its largest step, with the reason in the deck. The top bench's figures with a 10 ns step against 1 ns at a8882fe: end-of-window error 9.23104 against 9.23118 % FS at tt, 8.0903 against 8.09031 at slow_hot, 10.2143 against 10.2146 at fast_cold, 7.90862 against 7.9085 at slow_cold, offsets equal within 1e-4 nA; the inl bench with a 2 ns step gave 0.20927 against 0.2081 % FS at tt.
-     - ``.ci/run`` on a clean clone of 4fd7647 took 1675 s on 8 cores. The model, rtl and flow benches and two more faults then took it to 2272 s on 2273455, so the top and recovery benches went to KLU, the top bench to a 50 ns cap and the DAC settling bench's cap to a 5000th of its ramp; on fb7a5bb ``.ci/run`` took 1617 s, of which 1374 s the spec check and 189 s the faults of signoff/rubec.toml, and every one of its 107 values was within 0.0013 nA and 0.0003 % FS of 2273455's (README).
+     - ``.ci/run`` on a clean clone of 4fd7647 took 1675 s on 8 cores. The model, rtl and flow benches and two more faults then took it to 2272 s on 2273455, so the top and recovery benches went to KLU, the top bench to a 50 ns cap and the DAC settling bench's cap to a 5000th of its ramp; on fb7a5bb ``.ci/run`` took 1617 s, of which 1374 s the spec check and 189 s the faults of signoff/rubec.toml, and every one of its 107 values was within 0.0013 nA and 0.0003 % FS of 2273455's. A last run on d18c679 printed the same values in 1375 s (README).
    * - R8
      - doc/plots.py imports matplotlib, which requirements.txt did not list.
      - A new user's plot run fails

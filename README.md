@@ -89,7 +89,7 @@ make test
 
 CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test`, prints `signoff/pending` and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`. `make crossings` runs every short bench, the recovery bench and the top bench once at the seven crossings of the specification's ranges (sweeps/crossings.toml, about 25 minutes on 5 cores, outside CI); `python3 doc/crossings_table.py --commit SHA` types its table into the datasheet. `make mismatch` runs the model bench at ten mismatch samples of each corner (sweeps/model_mismatch.toml, about 10 minutes on 8 cores, outside CI). `make rtl-bench` runs the trim logic's Icarus testbench and reset test, and `make flow` the stock OpenROAD flow in build/flow.
 
-Every transient bench sets its largest step on purpose, with the reason in the deck. The whole of `.ci/run` on the commit named under Results took 1617 s (27 minutes) on 8 cores, layout, tests and the four configurations included, against the specification's aim of 30 minutes. The spec check of signoff/rubec.toml took 1374 s of it, 34 of its runs being the top bench, and its five planted faults 189 s. The run before it, on 2273455, took 2272 s; the top and recovery benches then went to KLU, the top bench's step cap from 10 to 50 ns and the DAC settling bench's to a 5000th of its ramp, and every value of the spec check moved by at most 0.0013 nA and 0.0003 % FS. It was not timed on fewer cores.
+Every transient bench sets its largest step on purpose, with the reason in the deck. The whole of `.ci/run` on the commit named under Results took 1617 s (27 minutes) on 8 cores, layout, tests and the four configurations included, against the specification's aim of 30 minutes. The spec check of signoff/rubec.toml took 1374 s of it, 34 of its runs being the top bench, and its five planted faults 189 s. The run before it, on 2273455, took 2272 s; the top and recovery benches then went to KLU, the top bench's step cap from 10 to 50 ns and the DAC settling bench's to a 5000th of its ramp, and every value of the spec check moved by at most 0.0013 nA and 0.0003 % FS. A last run on d18c679, which only dropped an unused sense source from the model's DC deck, printed the same 107 values (one differs in its seventh digit) in 1375 s, 1137 s of it the spec check. It was not timed on fewer cores.
 
 ## Logic ports
 
