@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from rubec.budget import Design, budget  # noqa: E402
 from rubec.inl_post import FULL_SCALE, RESET_GATE, end_of_window  # noqa: E402
 from rubec.model_bench import STEP_AMPLITUDES, STEP_START  # noqa: E402
-from rubec.noise_post import SPECTRUM, read_capacitance  # noqa: E402
+from rubec.noise_post import SPECTRUM, read_capacitance, running_noise  # noqa: E402
 from rubec.traces import TraceError, read_table  # noqa: E402
 from rubec.windows import WINDOW, Schedule  # noqa: E402
 
@@ -32,8 +32,6 @@ TRIM_TRACES = ("v(vdd)", "v(vddl)", "v(vout)", "v(vref)", *CODE_BITS, "v(done)",
 TRIM_SPAN = (20e-6, 55e-6)
 CODE_READ = 52.8e-6    # where the top bench reads code_final
 VCMP_BELOW_VREF = 20e-3
-
-NOISE_GRID_POINTS = 400_000
 
 TRADE_AREAS_UM2 = (10, 20, 30, 40, 50, 60, 70, 80)
 TRADE_RATIOS = (1.0, 1.25, 1.5, 1.75, 2.0)
@@ -115,28 +113,6 @@ def trim_steps(table, span=TRIM_SPAN):
     output = table["v(vout)"] - table["v(vref)"]
     return [(float(at), int(code[index]), float(np.interp(at, table["time"], output)))
             for at, index in zip(strobes, before)]
-
-
-def windowed_noise(frequency, density, capacitance, window=WINDOW, points=NOISE_GRID_POINTS):
-    """Output rms at the end of one window from the current noise up to each frequency, reset kT/C left out.
-
-    The spectrum is weighted by (T/C)^2 sinc^2(pi f T) and held flat below its first point, as the
-    noise bench's script does, so the last value squared plus kT/C is that script's figure squared."""
-    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
-    if len(frequency) < 2 or len(frequency) != len(density):
-        raise TraceError("the spectrum needs two or more points, each with a density")
-    if not (np.all(frequency > 0) and np.all(np.diff(frequency) > 0)):
-        raise TraceError("frequencies must be positive and rise strictly")
-    if not np.all(np.isfinite(density)) or np.any(density < 0):
-        raise TraceError("the density holds a negative or non-finite value")
-
-    grid = np.geomspace(frequency[0], frequency[-1], points)
-    power = np.maximum(density**2, 1e-300)
-    spectrum = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(power)))
-    weighted = spectrum * np.sinc(grid * window) ** 2
-    steps = 0.5 * (weighted[1:] + weighted[:-1]) * np.diff(grid)
-    current_power = power[0] * frequency[0] + np.concatenate([[0.0], np.cumsum(steps)])
-    return grid, np.sqrt(current_power) * window / capacitance
 
 
 def trade(areas_um2=TRADE_AREAS_UM2, ratios=TRADE_RATIOS, design=Design()):
@@ -246,7 +222,7 @@ def draw_noise(args):
     frequency, density = table["frequency"], table[SPECTRUM]
     capacitance = read_capacitance(folder / "noise_cnode.txt")
     total = read_figure(folder / "post.log", "vout_rms_mv")
-    grid, cumulative = windowed_noise(frequency, density, capacitance)
+    grid, cumulative = running_noise(frequency, density, capacitance)
     current_mv = cumulative[-1] * 1e3
     if not current_mv < total:
         raise TraceError(f"{folder}: the current noise alone ({current_mv:.4g} mV) is not below the bench's {total:g} mV")

@@ -33,8 +33,9 @@ def read_capacitance(path):
     return value
 
 
-def window_noise(frequency, density, capacitance, temp_c, window=WINDOW):
-    """Rms output voltage after integrating the current noise for one window, reset kT/C included.
+def running_noise(frequency, density, capacitance, window=WINDOW):
+    """Rms output after one window from the current noise up to each frequency of a dense grid,
+    reset kT/C left out.
 
     density is the one-sided current noise in A/sqrt(Hz). Integrating for T weights S_i(f)
     by (T/C)^2 sinc^2(pi f T). The spectrum is held flat below its first point and taken
@@ -52,12 +53,17 @@ def window_noise(frequency, density, capacitance, temp_c, window=WINDOW):
     grid = np.geomspace(frequency[0], frequency[-1], GRID_POINTS)
     power = np.maximum(density**2, 1e-300)
     spectrum = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(power)))
-    weight = np.sinc(grid * window) ** 2
-    current_power = np.trapezoid(spectrum * weight, grid) + power[0] * frequency[0]
-    integrated = current_power * (window / capacitance) ** 2
+    weighted = spectrum * np.sinc(grid * window) ** 2
+    steps = 0.5 * (weighted[1:] + weighted[:-1]) * np.diff(grid)
+    current_power = power[0] * frequency[0] + np.concatenate([[0.0], np.cumsum(steps)])
+    return grid, np.sqrt(current_power) * window / capacitance
 
+
+def window_noise(frequency, density, capacitance, temp_c, window=WINDOW):
+    """Rms output voltage after integrating the current noise for one window, reset kT/C included."""
+    _, running = running_noise(frequency, density, capacitance, window)
     reset = BOLTZMANN * (temp_c + 273.15) / capacitance
-    return float(np.sqrt(integrated + reset))
+    return float(np.sqrt(running[-1] ** 2 + reset))
 
 
 def main():

@@ -145,17 +145,17 @@ def test_trim_plot_fails_without_a_trace(tmp_path):
 def test_white_noise_over_one_window():
     frequency = np.logspace(3, 10, 141)
     density = np.full_like(frequency, 2e-12)
-    grid, cumulative = plots.windowed_noise(frequency, density, 1.25e-12)
+    grid, cumulative = noise_post.running_noise(frequency, density, 1.25e-12)
     assert cumulative[-1] == pytest.approx(math.sqrt(4e-24 * 100e-9 / 2) / 1.25e-12, rel=0.01)
     assert np.all(np.diff(cumulative) >= 0)
-    _, doubled = plots.windowed_noise(frequency, 2 * density, 1.25e-12)
+    _, doubled = noise_post.running_noise(frequency, 2 * density, 1.25e-12)
     assert doubled[-1] == pytest.approx(2 * cumulative[-1], rel=1e-9)
 
 
 def test_windowed_noise_agrees_with_the_bench_script():
     frequency = np.logspace(3, 10, 141)
     density = 2e-12 * (1 + np.sqrt(1e5 / frequency)) * (1 + frequency / 3e9)
-    _, cumulative = plots.windowed_noise(frequency, density, 1.18e-12)
+    _, cumulative = noise_post.running_noise(frequency, density, 1.18e-12)
     reset = noise_post.BOLTZMANN * 300.15 / 1.18e-12
     total = noise_post.window_noise(frequency, density, 1.18e-12, 27.0)
     assert math.sqrt(cumulative[-1] ** 2 + reset) == pytest.approx(total, rel=1e-6)
@@ -166,9 +166,9 @@ def test_windowed_noise_refuses_a_bad_spectrum():
     density = np.full_like(frequency, 2e-12)
     density[40] = -1e-12
     with pytest.raises(TraceError, match="negative"):
-        plots.windowed_noise(frequency, density, 1.25e-12)
+        noise_post.running_noise(frequency, density, 1.25e-12)
     with pytest.raises(TraceError, match="rise"):
-        plots.windowed_noise(frequency[::-1], np.abs(density), 1.25e-12)
+        noise_post.running_noise(frequency[::-1], np.abs(density), 1.25e-12)
 
 
 # budget trade
