@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout stimulus test budget main bench signoff crossings mismatch rtl-bench flow pending clean
+.PHONY: all rtl layout stimulus test budget main bench signoff crossings mismatch drift-logic rtl-bench flow pending clean
 
 all: rtl
 
@@ -30,7 +30,7 @@ budget:
 	$(PYTHON) -m rubec.budget
 
 # the whole circuit at tt: power-up, trim, offset and three windows
-main: rtl
+main: rtl layout
 	signoff sim $(CONFIG) top --corner tt --samples 0 --out build/main -j $(JOBS)
 
 bench: rtl
@@ -46,6 +46,12 @@ crossings: rtl
 # the model over ten mismatch samples at each corner, outside CI (about 10 minutes on 8 cores)
 mismatch:
 	signoff run sweeps/model_mismatch.toml -j $(JOBS) --out build/mismatch
+
+# the drift bench's DC code search against the logic's own trim, ten samples at tt, outside CI
+drift-logic: rtl layout
+	signoff sim $(CONFIG) top --corner tt --samples 10 --out build/drift-logic/top -j $(JOBS)
+	signoff sim $(CONFIG) drift --corner tt --samples 10 --out build/drift-logic/drift -j $(JOBS)
+	$(PYTHON) -m rubec.drift_logic build/drift-logic/top/spec/top build/drift-logic/drift/spec/drift
 
 # the trim logic's Icarus bench and reset test
 rtl-bench:

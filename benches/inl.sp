@@ -1,6 +1,10 @@
 * RUBEC inl: 21 stepped windows read from the ADC capacitor
 .param vdd=3.3 vddl=1.2
 
+* The column comes first, as in the top, drift and model decks, so that a mismatch
+* sample draws its devices alike in each of them.
+xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cmpclk cmpout rubec_top
+
 * supplies and references
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -35,16 +39,23 @@ rsamp sampsrc samp 1k
 rsampb sampbsrc sampb 1k
 xadc vdd 0 vout samp sampb hold adc_load
 
-xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cmpclk cmpout rubec_top
 .include ../spice/rubec_top.sp
 .include ../spice/rubec_column.sp
 .include adc_load.sp
 
+* Start hint: the comparator's precharged nodes at VDD, as they are with its clock low.
+* From ngspice's zero guess, Newton, gmin and source stepping all failed in three of ten
+* slow_cold samples, and the transient fallback then left the DAC's unit gate PG at 2.58 V
+* instead of 2.0 V, so the windows ran while the trim current was still waking.
+.nodeset v(xtop.xcol.xcomp.dp)={vdd} v(xtop.xcol.xcomp.dn)={vdd}
++ v(xtop.xcol.xcomp.xp)={vdd} v(xtop.xcol.xcomp.xn)={vdd}
+
+.option klu
 .control
-save v(hold) v(vref) v(xtop.xcol.rst)
+save v(hold) v(vref) v(xtop.xcol.rst) v(xtop.xcol.xdac.pg)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata inl.txt v(hold) v(vref) v(xtop.xcol.rst)
+wrdata inl.txt v(hold) v(vref) v(xtop.xcol.rst) v(xtop.xcol.xdac.pg)
 .endc
 .end

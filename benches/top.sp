@@ -3,6 +3,10 @@
 .param dnom=1.5n
 .param toff=53u tw0=55u tw1=55.6u tw2=56.2u
 
+* The column comes first, as in the inl, drift and model decks, so that a mismatch
+* sample draws its devices alike in each of them.
+xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cmpclk cmpout rubec_top
+
 * supplies ramp from zero
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddl vddl 0 pwl(0 0 1u {vddl})
@@ -58,9 +62,8 @@ icm 0 cm pulse(0 1u 10u 1n 1n 1u 100u)
 rcm cm 0 1t
 xcm cm 0 node_cap
 
-* logic and readout
+* logic
 xlogic vddl 0 clk rstn start win cmpout code0 code1 code2 code3 code4 code5 intrst cmpclk busy done rubec_trim_io
-xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cmpclk cmpout rubec_top
 
 .include ../spice/rubec_top.sp
 .include ../spice/rubec_column.sp
@@ -73,14 +76,36 @@ xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cm
 * no solution there (timestep too small at 0.50 us). The shunt keeps the matrix regular; at tt it
 * moved the trimmed offset by 0.34 nA and the end-of-window error by 0.004 % FS.
 .option rshunt=1e12
-* KLU and a 50 ns step cap. At tt they gave the same trimmed offset and end-of-window error
+* KLU and a 200 ns step cap. At tt KLU gave the same trimmed offset and end-of-window error
 * as SPARSE with a 10 ns cap (8.83754 nA, 10.3414 against 10.3411 % FS) in 72 % of the time,
-* and 10 ns gave the same figures as 1 ns at every corner.
+* and 10 ns gave the same figures as 1 ns at every corner. Every edge sets its own steps, so the
+* cap only spans the quiet stretches. In a tt run with the trim at trtol 7, 200 ns against 50 ns
+* moved the trimmed offset by 0.001 nA and the end-of-window error by 0.0001 % FS, in 5938 points
+* instead of 6650.
 .option klu
-.tran 1n 56.8u 0 50n
+.tran 1n 56.8u 0 200n
 .control
-save v(vdd) v(vddl) v(win) v(vout) v(hold) v(vref) v(cm) v(samp) v(xtop.xcol.rst) v(xtop.xcol.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(done)
+save v(vdd) v(vddl) v(win) v(vout) v(hold) v(vref) v(cm) v(samp) v(xtop.xcol.rst) v(xtop.xcol.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(done) v(xtop.xcol.xdac.pg)
+
+* trtol by phase
+* With the logic's A devices on the deck, ngspice lowers trtol from 7 to 1 unless xtrtol is set.
+* We run the trim and the offset at 7 and keep 1 elsewhere. At 7 the power-up stopped at 0.54 us
+* with timestep too small (tt). In the windows, from 54.55 us (after the offset's hold is read, before
+* the ADC closes), 3 moved the end-of-window error by 0.0097 % FS at fast_cold and 7 by 0.008 % FS
+* at tt. Against 1 and a 50 ns cap throughout, every corner kept its code and its printed times,
+* the offsets moved by 0.06 nA at most and the end-of-window error by 0.008 % FS at most (slow_hot,
+* from a 10 ps shift in the first window's opening), in 6342 to 6658 points instead of 9554 to 9991
+* and 60 to 71 % of the CPU time. Each stop must be deleted before the resume, or it fires again at
+* once. The delete also drops the save list, which the running analysis has already taken.
+stop when time > 5u
 run
+delete all
+set xtrtol=7
+stop when time > 54.55u
+resume
+delete all
+unset xtrtol
+resume
 
 * edges at half of the supply, read once it is up
 meas tran vdd_on find v(vdd) at=5u
@@ -99,6 +124,11 @@ meas tran t_strobe_msb when strobe=0.5 rise=1 td=20u
 meas tran vout_msb find v(vout) at=t_strobe_msb
 meas tran vref_msb find v(vref) at=t_strobe_msb
 let offset_raw = -cnode * (vout_msb - vref_msb) / (t_strobe_msb - t_open_msb)
+
+* DAC gate from the MSB step to the trim's end, the slowest node after power-up
+meas tran pg_msb find v(xtop.xcol.xdac.pg) at=t_strobe_msb
+meas tran pg_end find v(xtop.xcol.xdac.pg) at=52.8u
+let dac_gate_drift_mv = abs(pg_end - pg_msb) * 1e3
 
 * trim result
 meas tran vddl_end find v(vddl) at=52.8u
@@ -161,6 +191,7 @@ echo "reset_margin_ns = $&reset_margin_ns"
 echo "offset_raw_na = $&offset_raw_na"
 echo "offset_trim_na = $&offset_trim_na"
 echo "eow_err_pct = $&eow_err"
+echo "dac_gate_drift_mv = $&dac_gate_drift_mv"
 
 * trim waveforms
 wrdata trim_trace.txt v(vdd) v(vddl) v(vout) v(vref) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(done) v(xtop.xcol.rst) v(xtop.xcol.strobe)

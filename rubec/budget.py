@@ -85,6 +85,13 @@ class Design:
     dac_unit_vov: float = 0.4
     dac_unit_area: float = 4e-12
     comparator_reference: float = 20e-3  # below VREF, half an LSB over the trim window
+    # Changes from 0 to 85 C, from the drift bench at tt. The offset, IQ gm/Id dVth, barely moves
+    # because IQ rises as gm/Id falls; the loop current rises by 20 %, and the DAC's own mirrors
+    # take 5 % off whatever reference they get.
+    offset_rise: float = -0.03
+    loop_rise: float = 0.20
+    dac_chain_rise: float = -0.05
+    dac_reference_flat: bool = True     # IB2 through rhigh over rppd rather than a copy of the loop
     reset_pedestal_current: float = 2.5e-9
     flicker_low: float = 1e3         # Hz, the slowest drift after a trim that the budget counts
     i_bias: float = 10e-6            # both beta-multiplier branches
@@ -257,6 +264,16 @@ def budget(design=Design(), process=TYPICAL):
     }
     trimmed = sum(trimmed_terms.values())
 
+    # one trim, then 0 to 85 C: the code's correction, about the untrimmed offset, moves with the DAC
+    # step while the offset that it cancels moves with IQ gm/Id
+    reference_rise = 0.0 if d.dac_reference_flat else d.loop_rise
+    dac_rise = (1.0 + reference_rise) * (1.0 + d.dac_chain_rise) - 1.0
+    drift_terms = {
+        "residual, half an LSB": d.dac_lsb / 2.0,
+        "step against offset, 3 sigma": 3.0 * untrimmed_sigma * abs(dac_rise - d.offset_rise),
+    }
+    drift = sum(drift_terms.values())
+
     # headroom with the largest mirror current
     i_max = iq + d.full_scale_current
     vdsat_n = float(overdrive(i_max, beta_mirror_n, ut))
@@ -300,6 +317,8 @@ def budget(design=Design(), process=TYPICAL):
         "untrimmed_sigma_na": untrimmed_sigma * 1e9,
         "trimmed_terms_na": {name: value * 1e9 for name, value in trimmed_terms.items()},
         "trimmed_na": trimmed * 1e9,
+        "drift_terms_na": {name: value * 1e9 for name, value in drift_terms.items()},
+        "drift_na": drift * 1e9,
         "inl_terms_pct": {name: value * 100 for name, value in inl_terms.items()},
         "inl_pct": inl * 100,
         "lag_pct": lag_fraction * 100,
@@ -367,6 +386,7 @@ def table(result):
         ("End-of-window noise", f"{result['noise_mv']:.2f} mV", "<= 0.6 mV"),
         ("Untrimmed offset sigma", f"{result['untrimmed_sigma_na']:.0f} nA", "reported (<= 100 nA stretch)"),
         ("Trimmed offset", f"{result['trimmed_na']:.0f} nA", "<= 50 nA"),
+        ("Offset, 0 to 85 C", f"{result['drift_na']:.0f} nA", "<= 50 nA (own row)"),
         ("INL", f"{result['inl_pct']:.2f} % FS", "<= 0.5 % FS"),
         ("Lag in the window", f"{result['lag_pct']:.1f} %", "inside 20 % FS with gain and offset"),
         ("X movement", f"{result['x_pp_mv']:.0f} mV p-p", "<= 200 mV"),
@@ -375,7 +395,7 @@ def table(result):
     ]
     lines = [f"Budget at {result['process']}", f"{'Quantity':26s} {'Budget':18s} Specification"]
     lines += [f"{name:26s} {value:18s} {limit}" for name, value, limit in rows]
-    for group in ("noise_terms_mv", "trimmed_terms_na", "inl_terms_pct", "headroom_v", "sizes"):
+    for group in ("noise_terms_mv", "trimmed_terms_na", "drift_terms_na", "inl_terms_pct", "headroom_v", "sizes"):
         lines.append(f"  {group}: " + ", ".join(f"{name} {value:.3g}" for name, value in result[group].items()))
     return "\n".join(lines)
 

@@ -6,11 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
+from .spicelog import operating_point_fallback
 from .traces import TraceError, crossing, read_table, sample
 from .windows import WINDOW, Schedule
 
 FULL_SCALE = 0.8
 RESET_GATE = "v(xtop.xcol.rst)"
+DAC_GATE = "v(xtop.xcol.xdac.pg)"
 
 
 def end_of_window(table, schedule=Schedule()):
@@ -24,6 +26,12 @@ def end_of_window(table, schedule=Schedule()):
         gate = crossing(time, table[RESET_GATE], middle, schedule.window_start(index) - 20e-9)
         windows.append(schedule.adc_open(index) - gate)
     return np.array(outputs), np.array(windows)
+
+
+def drift(table, schedule=Schedule(), name=DAC_GATE):
+    """How far a node moves across the windows, read at each window's start, in V."""
+    levels = [sample(table["time"], table[name], schedule.window_start(index)) for index in range(len(schedule.inputs))]
+    return float(np.ptp(levels))
 
 
 def inl_percent(inputs, outputs):
@@ -41,8 +49,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     schedule = Schedule()
     try:
-        table = read_table(folder / "inl.txt", ["v(hold)", "v(vref)", RESET_GATE])
+        table = read_table(folder / "inl.txt", ["v(hold)", "v(vref)", RESET_GATE, DAC_GATE])
         outputs, windows = end_of_window(table, schedule)
+        fallback = operating_point_fallback(folder / "run.log")
+        gate_drift = drift(table, schedule)
     except TraceError as error:
         sys.exit(f"inl post: {error}")
     print(f"inl_pct = {inl_percent(schedule.inputs, outputs):.5g}")
@@ -50,6 +60,8 @@ def main():
     print(f"vout_neg_fs_v = {outputs[0]:.5g}")
     print(f"window_ns = {np.mean(windows) * 1e9:.5g}")
     print(f"window_spread_ns = {np.ptp(windows) * 1e9:.5g}")
+    print(f"op_fallback = {fallback}")
+    print(f"dac_gate_drift_mv = {gate_drift * 1e3:.4g}")
 
 
 if __name__ == "__main__":

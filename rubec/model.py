@@ -38,9 +38,8 @@ class Parameters:
     step_time, step_current: Iz after a current step into X that starts at t = 0, for each amplitude
     node_voltage, node_charge: charge put on the integrating node against VOUT - VREF, rising
     pedestal: the step of VOUT as the reset switch opens
-    sample_levels, sample_delays: when HOLD stops tracking, after the ADC switch's gate edge,
-        against the level of VOUT, rising
-    sample_pedestal: HOLD less VOUT for a still input
+    sample_levels, sample_errors: HOLD less VOUT at the ADC switch's gate edge, against the level
+        of VOUT there, rising, for the slope that each level has at the end of a window
     noise_frequency, noise_density: the one-sided noise of Iz in A/sqrt(Hz)
     """
     corner: str
@@ -53,8 +52,7 @@ class Parameters:
     node_charge: np.ndarray
     pedestal: float
     sample_levels: np.ndarray
-    sample_delays: np.ndarray
-    sample_pedestal: float
+    sample_errors: np.ndarray
     noise_frequency: np.ndarray
     noise_density: np.ndarray
 
@@ -77,9 +75,13 @@ class Parameters:
             raise ModelError("the node's charge must rise with its voltage")
         if not self.node_voltage[0] < 0.0 < self.node_voltage[-1]:
             raise ModelError("the node's charge curve must span VREF")
-        if len(self.sample_levels) < 2 or len(self.sample_delays) != len(self.sample_levels) \
+        if len(self.sample_levels) < 3 or len(self.sample_errors) != len(self.sample_levels) \
                 or not np.all(np.diff(self.sample_levels) > 0):
-            raise ModelError("the sampling delay needs two or more rising levels, each with a delay")
+            raise ModelError("the sampling error needs three or more rising levels, each with an error")
+        if not self.sample_levels[0] < 0.0 < self.sample_levels[-1]:
+            raise ModelError("the sampling error's levels must span VREF")
+        if not np.all(np.isfinite(self.sample_errors)):
+            raise ModelError("a sampling error is not a number")
         if not 0.1e-12 < node_capacitance(self) < 10e-12:
             raise ModelError(f"{node_capacitance(self):g} F is not a plausible node capacitance")
 
@@ -164,18 +166,22 @@ def node_output(p, ix, window):
     return p.pedestal + node_swing(p, -charge(p, ix, window))
 
 
+def sampling_error(p, level):
+    """HOLD less VOUT for a window that ends at the given VOUT - VREF. The transmission gate's
+    channel charge and the instant at which it stops tracking both move with the level, so the
+    error is taken from the measured curve. Beyond the curve its end slopes hold."""
+    levels, errors = p.sample_levels, p.sample_errors
+    level = np.asarray(level, dtype=float)
+    low = errors[0] + (level - levels[0]) * (errors[1] - errors[0]) / (levels[1] - levels[0])
+    high = errors[-1] + (level - levels[-1]) * (errors[-1] - errors[-2]) / (levels[-1] - levels[-2])
+    return np.where(level < levels[0], low, np.where(level > levels[-1], high, np.interp(level, levels, errors)))
+
+
 def end_of_window(p, ix, window):
-    """HOLD - VREF once the ADC switch is open. The switch stops tracking a little after its gate
-    edge, earlier at a high level where the NMOS turns off first, so the close is moved by the
-    delay at the level that VOUT reaches."""
-    ix = np.asarray(ix, dtype=float)
-    if ix.ndim:
-        return np.array([end_of_window(p, each, window) for each in ix])
+    """HOLD - VREF once the ADC switch is open: VOUT at the switch's gate edge plus the sampling
+    error at that level."""
     level = node_output(p, ix, window)
-    for _ in range(2):
-        delay = np.interp(level, p.sample_levels, p.sample_delays)
-        level = node_output(p, ix, Window(window.open, window.close + delay))
-    return level + p.sample_pedestal
+    return level + sampling_error(p, level)
 
 
 # noise and range
@@ -205,6 +211,23 @@ def inl_pct(p, window, points=21):
     """End-point INL of the end-of-window output, in % of the 0.8 V full scale."""
     inputs = np.linspace(-FULL_SCALE_CURRENT, FULL_SCALE_CURRENT, points)
     return end_point_deviation(inputs, end_of_window(p, inputs, window)) / FULL_SCALE * 100.0
+
+
+def deviation(inputs, outputs):
+    """Distance of each output from the line through the end points, inputs rising."""
+    inputs, outputs = np.asarray(inputs, float), np.asarray(outputs, float)
+    if len(inputs) < 3 or inputs.shape != outputs.shape:
+        raise ModelError("an end-point line needs three or more inputs, each with an output")
+    if not np.all(np.diff(inputs) > 0):
+        raise ModelError("the inputs must rise")
+    line = outputs[0] + (outputs[-1] - outputs[0]) * (inputs - inputs[0]) / (inputs[-1] - inputs[0])
+    return outputs - line
+
+
+def curve_distance_pct(inputs, predicted, simulated):
+    """Largest distance between the end-point deviations of the model and of the transistors,
+    in % of full scale."""
+    return float(np.max(np.abs(deviation(inputs, predicted) - deviation(inputs, simulated)))) / FULL_SCALE * 100.0
 
 
 def agreement_pct(predicted, simulated):

@@ -8,9 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model
+from . import inl_post, model
 from .noise_post import SPECTRUM
+from .spicelog import operating_point_fallback
 from .traces import TraceError, crossing, read_table, sample
+from .windows import WINDOW, Schedule
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -18,6 +20,10 @@ STEP_AMPLITUDES = ("-8u", "-2u", "2u", "8u")
 STEP_START = 10e-9        # the step runs' current edge
 STEP_SPAN = 118e-9
 STEP_GRID = 0.05e-9
+
+# column run: rest, test current out and in, conveyor at -8 and +8 uA, then the sampling windows
+COLUMN_WINDOWS = 11
+SAMPLING_WINDOWS = (0, 1, 2, 5, 6, 7, 8, 9, 10)
 
 # times in the column run, from the current step's start
 SLOPE_START = 3e-9        # after the 1 ns edge
@@ -87,7 +93,7 @@ def column_windows(table, timing):
     time = table["time"]
     vdd = float(np.median(table["v(samp)"][time < timing["tw0"]]))
     windows = []
-    for index in range(5):
+    for index in range(COLUMN_WINDOWS):
         start = timing[f"tw{index}"]
         step = start + timing["dnom"]
         reset_open = crossing(time, table["v(xtop.xcol.rst)"] / vdd, 0.5, start - 5e-9)
@@ -102,8 +108,19 @@ def column_windows(table, timing):
     return windows
 
 
+def sampling_curve(windows):
+    """HOLD less VOUT at the ADC switch's gate edge against VOUT there, levels rising."""
+    levels = np.array([window["vout"](window["adc"]) for window in windows])
+    errors = np.array([window["hold"] for window in windows]) - levels
+    order = np.argsort(levels)
+    levels, errors = levels[order], errors[order]
+    if not np.all(np.diff(levels) > 1e-3):
+        raise BenchError("two sampling windows end at the same level")
+    return levels, errors
+
+
 def node_parameters(windows, test_current):
-    """The node's charge curve, the reset's pedestal and HOLD's sampling delay, from windows 0 to 2.
+    """The node's charge curve and the reset's pedestal, from windows 0 to 2.
 
     The rest window is taken from each test window, so the offset's drift and the pedestal drop
     out and what is left is the test current's charge against the voltage that it made."""
@@ -125,23 +142,28 @@ def node_parameters(windows, test_current):
     if residual > 2e-3:
         raise BenchError(f"the node's charge curve fits to {residual:.1e} of its span only")
 
-    # HOLD stops tracking where VOUT, with the still input's sampling pedestal, passes the level
-    # that it keeps
-    sample_pedestal = rest["hold"] - rest["vout"](rest["adc"])
-    levels, delays = [], []
-    for window in (falling, rising):
-        near = np.linspace(window["adc"] - 3e-9, window["adc"] + 3e-9, 601)
-        tracked = np.array([window["vout"](t) for t in near]) + sample_pedestal
-        delays.append(crossing(near, tracked, window["hold"], near[0], falling=window is falling) - window["adc"])
-        levels.append(window["vout"](window["adc"]))
-
     # the reset's pedestal, with the offset's drift over the first few ns taken out
     drift = (rest["vout"](SLOPE_STOP) - rest["vout"](SLOPE_START)) / (SLOPE_STOP - SLOPE_START)
     pedestal = rest["vout"](PEDESTAL_AT) - drift * PEDESTAL_AT
-    return grid, curve, pedestal, np.array(levels), np.array(delays), sample_pedestal
+    return grid, curve, pedestal
 
 
-DECKS = ("model_dc.sp", "model_step.sp", "noise.sp", "model_column.sp")
+# inl run
+def inl_comparison(p, table, close, schedule=Schedule()):
+    """The inl bench's inputs and outputs, and the model's outputs for the same windows.
+
+    Each window opens where the inl run's reset gate crosses, and closes where the ADC switch's
+    gate crosses in the column run. The inl run keeps no ADC gate, and both decks drive it
+    alike, 100 ns after the current step."""
+    inputs = np.array(schedule.inputs)
+    outputs, spans = inl_post.end_of_window(table, schedule)
+    opens = WINDOW - spans
+    predicted = np.array([float(model.end_of_window(p, ix, model.Window(open=start, close=close)))
+                          for ix, start in zip(inputs, opens)])
+    return inputs, outputs, predicted
+
+
+DECKS = ("model_dc.sp", "model_step.sp", "noise.sp", "model_column.sp", "inl.sp")
 
 
 def evaluate(folder, corner, temp_c):
@@ -159,10 +181,11 @@ def evaluate(folder, corner, temp_c):
         step_current[float(amplitude.replace("u", "e-6"))] = np.interp(step_time, table["time"] - STEP_START, table["iz"])
     spectrum = read_table(folder / "noise_spectrum.txt", [SPECTRUM])
 
-    timing = deck_parameters(BENCHES / "model_column.sp", ["dnom", "itest", "tw0", "tw1", "tw2", "tw3", "tw4"])
+    timing = deck_parameters(BENCHES / "model_column.sp", ["dnom", "itest", *(f"tw{index}" for index in range(COLUMN_WINDOWS))])
     column = read_table(folder / "model_column.txt", ["v(vout)", "v(hold)", "v(vref)", "v(samp)", "v(xtop.xcol.rst)"])
     windows = column_windows(column, timing)
-    node_voltage, node_charge, pedestal, levels, delays, sample_pedestal = node_parameters(windows, timing["itest"])
+    node_voltage, node_charge, pedestal = node_parameters(windows, timing["itest"])
+    levels, errors = sampling_curve([windows[index] for index in SAMPLING_WINDOWS])
 
     p = model.Parameters(
         corner=corner, temp_c=temp_c,
@@ -170,7 +193,7 @@ def evaluate(folder, corner, temp_c):
         dc_current=dc["iz"],
         step_time=step_time, step_current=step_current,
         node_voltage=node_voltage, node_charge=node_charge, pedestal=pedestal,
-        sample_levels=levels, sample_delays=delays, sample_pedestal=sample_pedestal,
+        sample_levels=levels, sample_errors=errors,
         noise_frequency=next(iter(spectrum.values())), noise_density=spectrum[SPECTRUM])
 
     # the column at -8 and +8 uA: the model with each window's own times
@@ -181,14 +204,27 @@ def evaluate(folder, corner, temp_c):
         simulated.append(window["hold"])
 
     nominal = model.Window(open=windows[0]["open"], close=windows[0]["adc"])
+
+    # the inl bench's 21 windows
+    inl_table = read_table(folder / "inl.txt", ["v(hold)", "v(vref)", inl_post.RESET_GATE, inl_post.DAC_GATE])
+    inputs, outputs, inl_predicted = inl_comparison(p, inl_table, nominal.close)
+    inl_bench = inl_post.inl_percent(inputs, outputs)
+    inl_model = inl_post.inl_percent(inputs, inl_predicted)
+
     figures = {
         "agree_pct": model.agreement_pct(predicted, simulated),
+        "inl_bench_pct": inl_bench,
+        "inl_model_pct": inl_model,
+        "model_inl_agreement_pct": abs(inl_model - inl_bench),
+        "inl_curve_distance_pct": model.curve_distance_pct(inputs, inl_predicted, outputs),
+        "inl_outputs_agree_pct": model.agreement_pct(inl_predicted, outputs),
+        "inl_op_fallback": operating_point_fallback(folder / "inl.log"),
+        "inl_dac_gate_drift_mv": inl_post.drift(inl_table) * 1e3,
         "dr_db": model.dynamic_range_db(p, nominal),
         "eow_model_neg8_mv": predicted[0] * 1e3,
         "eow_column_neg8_mv": simulated[0] * 1e3,
         "eow_model_pos8_mv": predicted[1] * 1e3,
         "eow_column_pos8_mv": simulated[1] * 1e3,
-        "inl_model_pct": model.inl_pct(p, nominal, 21),
         "inl_model_201_pct": model.inl_pct(p, nominal, 201),
         "noise_model_mv": model.noise(p) * 1e3,
         "offset_model_na": model.offset(p) * 1e9,
@@ -201,10 +237,11 @@ def evaluate(folder, corner, temp_c):
         "cnode_pf": model.node_capacitance(p) * 1e12,
         "cnode_low_pf": (node_charge[1] - node_charge[0]) / (node_voltage[1] - node_voltage[0]) * 1e12,
         "cnode_high_pf": (node_charge[-1] - node_charge[-2]) / (node_voltage[-1] - node_voltage[-2]) * 1e12,
-        "sample_delay_fall_ns": delays[0] * 1e9,
-        "sample_delay_rise_ns": delays[1] * 1e9,
         "pedestal_mv": pedestal * 1e3,
-        "sample_pedestal_mv": sample_pedestal * 1e3,
+        "sample_pedestal_mv": float(model.sampling_error(p, 0.0)) * 1e3,
+        "sample_error_low_mv": errors[0] * 1e3,
+        "sample_error_high_mv": errors[-1] * 1e3,
+        "sample_error_span_mv": float(np.ptp(errors)) * 1e3,
         "reset_open_ns": nominal.open * 1e9,
         "window_close_ns": nominal.close * 1e9,
     }

@@ -11,9 +11,9 @@ EDGE = 1e-9
 @dataclasses.dataclass(frozen=True)
 class Schedule:
     inputs: tuple = tuple(step * 1e-6 for step in range(-10, 11))
-    settle: float = 2e-6          # bias start and first reset
-    period: float = 600e-9
-    reset: float = 400e-9         # INTRST high at the start of each period
+    settle: float = 0.5e-6        # first reset, from a converged operating point
+    period: float = 350e-9
+    reset: float = 150e-9         # INTRST high at the start of each period, six times the shortest reset
     switch_delay: float = 1.5e-9  # INTRST to the reset switch's gate at tt
     read_after: float = 50e-9     # hold value read this long after the ADC switch opens
     max_step: float = 2e-9        # 0.5 ns moved the INL by 0.001 % FS at twice the time

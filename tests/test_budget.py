@@ -147,3 +147,13 @@ def test_less_mirror_beta_lowers_the_noise_and_the_headroom():
     cold_low = budget.budget(budget.Design(beta_mirror=0.45e-3), budget.SLOW_COLD)["headroom_v"]
     cold_high = budget.budget(budget.Design(beta_mirror=0.8e-3), budget.SLOW_COLD)["headroom_v"]
     assert cold_low["NMOS mirror drain margin"] < cold_high["NMOS mirror drain margin"]
+
+
+def test_drift_follows_the_dac_reference():
+    flat = budget.budget(budget.Design(), budget.TYPICAL)
+    loop = budget.budget(dataclasses.replace(budget.Design(), dac_reference_flat=False), budget.TYPICAL)
+    sigma = flat["untrimmed_sigma_na"]
+    # step against offset: |0.95 - 1 + 0.03| flat, |1.2 * 0.95 - 1 + 0.03| from the loop
+    assert flat["drift_terms_na"]["step against offset, 3 sigma"] == pytest.approx(3 * sigma * 0.02, rel=1e-6)
+    assert loop["drift_terms_na"]["step against offset, 3 sigma"] == pytest.approx(3 * sigma * 0.17, rel=1e-6)
+    assert flat["drift_na"] == pytest.approx(12.5 + 3 * sigma * 0.02, rel=1e-6)

@@ -85,3 +85,14 @@ def test_sample_and_crossing():
         sample(time, values, 4.0)
     with pytest.raises(TraceError):
         crossing(time, values, 3.0, 0.0)
+
+
+def test_gate_drift_across_the_windows():
+    schedule = Schedule()
+    time = np.arange(0.0, schedule.stop, 0.5e-9)
+    rising = 2.0 + 1e3 * time          # 1 mV a microsecond
+    table = {"time": time, inl_post.DAC_GATE: rising}
+    span = schedule.window_start(20) - schedule.window_start(0)
+    assert inl_post.drift(table, schedule) == pytest.approx(1e3 * span, rel=1e-6)
+    table[inl_post.DAC_GATE] = rising[::-1].copy()
+    assert inl_post.drift(table, schedule) == pytest.approx(1e3 * span, rel=1e-6)

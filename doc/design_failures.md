@@ -46,3 +46,9 @@ Each note gives what failed while building the first cut, its cause and the fix.
 - **The model disagreed with the column under mismatch.** Run over ten mismatch samples at tt, the model missed the column by up to 4.7 % FS, by an amount that followed the sample's offset (`make mismatch` on fc4614d), while it agreed within 0.08 % FS without mismatch. Cause: ngspice draws each device's mismatch in the order in which the deck instantiates it, and the column deck placed the ADC load ahead of the column, so the same seed gave the conveyor other devices' draws than in the DC, step and noise decks. The model's offset then came from one conveyor and the column's from another. Fix: the column is the first instance of its deck, as the bias, conveyor and DAC are in the other decks. The agreement over the same ten samples is now 0.04 to 0.05 % FS.
 - **A planted fault's layout build failed.** In the signoff run on 2273455 the fault that narrows MNM2 could not be judged, because its `make layout` stopped in the kit's PCell library with a missing /tmp/via_stack_code_pre.py. Cause: signoff builds the two layout faults at once, and the library writes and deletes fixed file names in the temporary folder as it loads. Fix: the layout script gives each build a temporary folder of its own; two builds at once then both completed.
 - **Sign-off over its 30 minutes.** The same run took 2272 s for the whole of `.ci/run` on 8 cores, 2194 s of it the spec check of signoff/rubec.toml. Cause: the model, rtl and flow benches came on top of a run near its limit, and the last runs to start were the DAC settling bench's 1 ms ramps (8.5 minutes each at a 20 ns step cap) and the recovery bench. Fix: the top and recovery benches run on KLU, the top bench with a 50 ns step cap, and the DAC settling bench's cap follows its ramp; each change was compared at tt first, and the next signoff run compares every value (README).
+
+## Over mismatch and temperature
+
+- **Three inl samples started from ngspice's ramp.** At slow_cold, three of ten mismatch samples of the inl bench read 1.46 to 1.68 % FS where the other seven read 0.21 to 0.42 % FS. Cause: from ngspice's all-zero first guess, Newton, gmin stepping and source stepping all failed to find the comparator's precharged state, so ngspice fell back to its transient ramp, which stopped with the DAC's unit gate PG at 2.58 V instead of 2.00 V (sample 7, with the ADC load then placed ahead of the column). The trim current was then still waking through the 12 us of windows, and the windows ran from -10 to +10 uA, so the wake bent the line. The circuit has one state there: with the clock low the StrongARM's four internal nodes sit at VDD. Fix: the inl bench gives those four nodes as a start hint (`.nodeset ... = {vdd}`), with which sample 7's operating point converged by dynamic gmin stepping, and prints `op_fallback` from its own log and `dac_gate_drift_mv`, how far PG moves across the windows. All ten samples then converged (PG moved 0.015 to 0.017 mV). The comparator bench, also run with samples, was read at 20 samples of slow_hot and none fell back.
+- **A drift bench through the level shifters.** The first drift bench swept the 64 codes through the column's code shifters, whose latches flip at most codes, so 96 of its 128 DC points needed gmin stepping and a run took 6 CPU minutes, 3 hours of CPU for 30 samples. Fix: the bench drives the DAC's code lines at the shifters' output levels and holds Z at VREF, as the dc bench does, with bias, conveyor and DAC placed as in rubec_top so that the draws match. A run takes 16 s and gave the same offset at tt (5.8945 nA both ways).
+- **Mirror sizing traded INL for drift.** With the DAC fed from the loop current, one trim drifted by up to 51.9 nA from 0 to 85 C at ff, 3.6 V (ten samples, extracted). Lowering the raw offset through the mirrors was tried three times, on the schematic conveyor (ten samples at fast_cold for the drift, the inl bench at slow_cold): the mirrors at half their W/L and the same 40 um2 (drift 47.7 nA against 59.3 nA for the unchanged schematic, INL 0.406 against 0.337 % FS); at 1.5 times the area and the same W/L (36.6 nA, INL 0.382 % FS, and one of ten samples at 0.547 % FS); and both (42.1 nA, INL 0.481 % FS). Each bigger or slower mirror gate adds lag that changes with amplitude, which is INL. Cause of the drift itself: the raw offset is IQ times the mirrors' gm/Id times their Vth mismatch, and from 0 to 85 C IQ rises with the loop current by 20 % while gm/Id falls by about as much, so the offset moves by 1 to 4 %; the DAC step, a copy of the loop current, rose by 13 to 15 %. Fix: the mirrors are kept, and the bias feeds the DAC through a degenerated mirror whose ratio is rhigh over rppd, so the DAC step falls by 5 % from 0 to 85 C, close to the offset (see the datasheet). The worst of ten samples at each of tt, ss 3.0 V and ff 3.6 V went to 22.8, 20.0 and 20.4 nA (extracted conveyor and DAC, schematic bias).
