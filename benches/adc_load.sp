@@ -7,7 +7,8 @@
 * between IN and HOLD and the half-size dummies cancel it. With the bare 1 ns edges
 * the split moved with the input level and the 50 fF showed 0.9 % FS of INL.
 * Note that HOLD stops tracking about 0.25 ns after the 50 % point of SAMP (0.16 ns
-* at fast_cold, 0.3 ns at slow_cold), which a model timing the window must add.
+* at fast_cold, 0.3 ns at slow_cold), and the sampled error moves with the level, by
+* about 2.4 mV over the swing at fast_cold. The model takes it as a curve against VOUT.
 XMN1 SAMPI SAMP VSS VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMP1 SAMPI SAMP VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMN2 GN SAMPI VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
