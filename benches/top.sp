@@ -89,7 +89,7 @@ save v(vdd) v(vddl) v(win) v(vout) v(hold) v(vref) v(cm) v(samp) v(xtop.xcol.rst
 
 * trtol by phase
 * With the logic's A devices on the deck, ngspice lowers trtol from 7 to 1 unless xtrtol is set.
-* We run the trim and the offset at 7 and keep 1 elsewhere. At 7 the power-up stopped at 0.54 us
+* We run the trim and the offset looser and keep 1 elsewhere. At 7 the power-up stopped at 0.54 us
 * with timestep too small (tt). In the windows, from 54.55 us (after the offset's hold is read, before
 * the ADC closes), 3 moved the end-of-window error by 0.0097 % FS at fast_cold and 7 by 0.008 % FS
 * at tt. Against 1 and a 50 ns cap throughout, every corner kept its code and its printed times,
@@ -97,10 +97,12 @@ save v(vdd) v(vddl) v(win) v(vout) v(hold) v(vref) v(cm) v(samp) v(xtop.xcol.rst
 * from a 10 ps shift in the first window's opening), in 6342 to 6658 points instead of 9554 to 9991
 * and 60 to 71 % of the CPU time. Each stop must be deleted before the resume, or it fires again at
 * once. The delete also drops the save list, which the running analysis has already taken.
+* The trim then went from 7 to 20: against 7, at the four corners every code held, the offsets
+* moved by 0.08 nA at most and the end-of-window error by 0.0003 % FS, in 11 to 17 % fewer points.
 stop when time > 5u
 run
 delete all
-set xtrtol=7
+set xtrtol=20
 stop when time > 54.55u
 resume
 delete all

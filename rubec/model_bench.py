@@ -1,5 +1,6 @@
 """Model bench: block runs at the corner, the model's predictions, and the column on transistors."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -163,11 +164,13 @@ def inl_comparison(p, table, close, schedule=Schedule()):
     return inputs, outputs, predicted
 
 
-DECKS = ("model_dc.sp", "model_step.sp", "noise.sp", "model_column.sp", "inl.sp")
+DECKS = ("model_dc.sp", "model_step.sp", "noise.sp", "model_column.sp")
+INL_DECK = "inl.sp"
 
 
-def evaluate(folder, corner, temp_c):
-    """The model's parameters from the block runs in folder, its predictions and the agreement."""
+def evaluate(folder, corner, temp_c, with_inl=False):
+    """The model's parameters from the block runs in folder, its predictions and the agreement,
+    and with_inl its INL against the inl deck's run in the same folder."""
     dc = read_table(folder / "model_dc.txt", ["iz"])
     steps = {}
     for amplitude in STEP_AMPLITUDES:
@@ -205,21 +208,9 @@ def evaluate(folder, corner, temp_c):
 
     nominal = model.Window(open=windows[0]["open"], close=windows[0]["adc"])
 
-    # the inl bench's 21 windows
-    inl_table = read_table(folder / "inl.txt", ["v(hold)", "v(vref)", inl_post.RESET_GATE, inl_post.DAC_GATE])
-    inputs, outputs, inl_predicted = inl_comparison(p, inl_table, nominal.close)
-    inl_bench = inl_post.inl_percent(inputs, outputs)
-    inl_model = inl_post.inl_percent(inputs, inl_predicted)
-
     figures = {
         "agree_pct": model.agreement_pct(predicted, simulated),
-        "inl_bench_pct": inl_bench,
-        "inl_model_pct": inl_model,
-        "model_inl_agreement_pct": abs(inl_model - inl_bench),
-        "inl_curve_distance_pct": model.curve_distance_pct(inputs, inl_predicted, outputs),
-        "inl_outputs_agree_pct": model.agreement_pct(inl_predicted, outputs),
-        "inl_op_fallback": operating_point_fallback(folder / "inl.log"),
-        "inl_dac_gate_drift_mv": inl_post.drift(inl_table) * 1e3,
+        "inl_model_pct": model.inl_pct(p, nominal, 21),
         "dr_db": model.dynamic_range_db(p, nominal),
         "eow_model_neg8_mv": predicted[0] * 1e3,
         "eow_column_neg8_mv": simulated[0] * 1e3,
@@ -245,10 +236,29 @@ def evaluate(folder, corner, temp_c):
         "reset_open_ns": nominal.open * 1e9,
         "window_close_ns": nominal.close * 1e9,
     }
+
+    # the inl bench's 21 windows
+    if with_inl:
+        inl_table = read_table(folder / "inl.txt", ["v(hold)", "v(vref)", inl_post.RESET_GATE, inl_post.DAC_GATE])
+        inputs, outputs, inl_predicted = inl_comparison(p, inl_table, nominal.close)
+        inl_bench = inl_post.inl_percent(inputs, outputs)
+        inl_model = inl_post.inl_percent(inputs, inl_predicted)
+        figures.update({
+            "inl_bench_pct": inl_bench,
+            "inl_model_on_bench_pct": inl_model,
+            "model_inl_agreement_pct": abs(inl_model - inl_bench),
+            "inl_curve_distance_pct": model.curve_distance_pct(inputs, inl_predicted, outputs),
+            "inl_outputs_agree_pct": model.agreement_pct(inl_predicted, outputs),
+            "inl_op_fallback": operating_point_fallback(folder / "inl.log"),
+            "inl_dac_gate_drift_mv": inl_post.drift(inl_table) * 1e3,
+        })
     return p, figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--inl", action="store_true", help="also run the inl deck and compare the model's INL with it")
+    arguments = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -256,9 +266,9 @@ def main():
     except (KeyError, ValueError) as error:
         sys.exit(f"model bench: signoff's run environment is not set ({error})")
     try:
-        for deck in DECKS:
+        for deck in DECKS + ((INL_DECK,) if arguments.inl else ()):
             simulate(BENCHES / deck, folder, header, netlist)
-        _, figures = evaluate(folder, corner, temp_c)
+        _, figures = evaluate(folder, corner, temp_c, with_inl=arguments.inl)
     except (BenchError, TraceError, model.ModelError) as error:
         sys.exit(f"model bench: {error}")
     for name, value in figures.items():

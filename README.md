@@ -73,11 +73,10 @@ Five planted faults run as `[[fault]]` entries, each a patch that signoff applie
 
 The project needs ngspice 45 with its Icarus Verilog co-simulation (ivlng), Icarus Verilog 13, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, Python 3 with the packages in requirements.txt, KLayout's Python module (`klayout.db`, run through `$PYTHON_EXE` where it is set), and `signoff`, the project's sign-off tool (`signoff help`). The flow's constraints also use signoff's SDC procedure `at_mean_arrival` for the port budgets. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
 
-Set up, draw the two cells, then run the whole circuit at tt (power-up, trim, offset integration and the three windows, with its figures printed):
+Set up, then run the whole circuit at tt (power-up, trim, offset integration and the three windows, with its figures printed). `make main` draws the two cells first:
 
 ```
 python3 -m pip install -r requirements.txt && make rtl
-make layout
 make main
 ```
 
@@ -87,7 +86,7 @@ The tests of the budget, the layout rule checks and the measurement scripts:
 make test
 ```
 
-CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test`, prints `signoff/pending` and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`. `make crossings` runs every short bench, the recovery bench and the top bench once at the seven crossings of the specification's ranges (sweeps/crossings.toml, about 25 minutes on 5 cores, outside CI); `python3 doc/crossings_table.py --commit SHA` types its table into the datasheet. `make mismatch` runs the model bench at ten mismatch samples of each corner (sweeps/model_mismatch.toml, about 10 minutes on 8 cores, outside CI). `make rtl-bench` runs the trim logic's Icarus testbench and reset test, and `make flow` the stock OpenROAD flow in build/flow.
+CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test`, prints `signoff/pending` and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`. `make crossings` runs every short bench, the recovery bench and the top bench once at the seven crossings of the specification's ranges (sweeps/crossings.toml, about 25 minutes on 5 cores, outside CI); `python3 doc/crossings_table.py --commit SHA` types its table into the datasheet. `make mismatch` runs the model bench, which runs the inl deck as well, at ten mismatch samples of each corner (sweeps/model_mismatch.toml, @MMTIME@ on 8 cores, outside CI). `make drift-logic` runs the top bench and the drift bench on the same ten samples at tt and prints the logic's codes and offsets beside the DC search's (about 7 minutes on 4 cores, outside CI). `make rtl-bench` runs the trim logic's Icarus testbench and reset test, and `make flow` the stock OpenROAD flow in build/flow.
 
 Every transient bench sets its largest step on purpose, with the reason in the deck. The whole of `.ci/run` on the commit named under Results took 1617 s (27 minutes) on 8 cores, layout, tests and the four configurations included, against the specification's aim of 30 minutes. The spec check of signoff/rubec.toml took 1374 s of it, 34 of its runs being the top bench, and its five planted faults 189 s. The run before it, on 2273455, took 2272 s; the top and recovery benches then went to KLU, the top bench's step cap from 10 to 50 ns and the DAC settling bench's to a 5000th of its ramp, and every value of the spec check moved by at most 0.0013 nA and 0.0003 % FS. A last run on d18c679, which only dropped an unused sense source from the model's DC deck, printed the same 107 values (one differs in its seventh digit) in 1375 s, 1137 s of it the spec check. It was not timed on fewer cores.
 
