@@ -83,6 +83,12 @@ cbl x vyb 0.5p
 .include ../spice/rubec_column.sp
 .include adc_load.sp
 
+* start hint, the comparator's precharged nodes with its clock low
+* Without it the operating point of slow_cold sample 8 fell back to ngspice's transient ramp, and
+* the DAC was still waking through the windows (make mismatch on e7645bc).
+.nodeset v(xtop.xcol.xcomp.dp)={vdd} v(xtop.xcol.xcomp.dn)={vdd}
++ v(xtop.xcol.xcomp.xp)={vdd} v(xtop.xcol.xcomp.xn)={vdd}
+
 * A 1 ns step cap gave the same outputs as 0.25 ns within 0.15 mV in a third of the time.
 .tran 0.05n 3.4u 0 1n
 .control

@@ -1,7 +1,7 @@
 RUBEC design review
 ===================
 
-The plan was reviewed against the specification before design work, by hand arithmetic and without simulation. Each finding below changed the plan. The last column names the test or run in this repository that shows the case, or says plainly that its part is not built yet. Its figures come from the signoff run on fb7a5bb that the README names, with the conveyor and the DAC extracted, unless a figure says otherwise.
+The plan was reviewed against the specification before design work, by hand arithmetic and without simulation. Each finding below changed the plan. The last column names the test or run in this repository that shows the case, or says plainly that its part is not built yet. Its figures come from the signoff run on e7645bc that the README names, with the conveyor and the DAC extracted, unless a figure says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed against the specification before design work, by hand arit
      - An NMOS-only ADC switch cuts off near VOUT = 1.8 V at slow_cold, so from about -4 uA the 50 fF is left behind (1.1 to 1.6 % FS of INL), and a 0 uA window after a -8 uA one starts 25 mV off because the ADC capacitor is never reset.
      - Blocks inl at the slow corners, function and model_agreement
      - The ADC load is an hv transmission gate, closed from the start of each reset to the end of the window, and INL is read from the ADC capacitor after it opens.
-     - inl bench at slow_cold (0.317 % FS, extracted); top bench windows in the order -8, 0, +8 uA; the recovery bench, whose 0 uA window after a +20 uA window changes by at most 0.056 % FS with a 25 ns reset.
+     - inl bench at slow_cold (0.318 % FS, extracted); top bench windows in the order -8, 0, +8 uA; the recovery bench, whose 0 uA window after a +20 uA window changes by at most 0.054 % FS with a 25 ns reset.
    * - 3
      - When the current steps at the window's start each mirror side loses C times its change of Vgs, which grows on one side and shrinks on the other, so the lost charge is not a pure gain error (about 0.3 % FS of bow with 40 um^2 mirrors).
      - Blocks inl
      - The current steps at each window's start in the inl and top benches, and the error budget carries the lag that changes with amplitude as its own INL term.
-     - inl bench with stepped windows (at most 0.317 % FS, extracted); ``python3 -m rubec.budget`` lag term, which also picks IQ = 1.5 IB for it. The model bench's step runs at +-2 and +-8 uA at every corner: the lag falls from 6.78 and 6.79 % at -2 and +2 uA to 6.66 and 6.69 % at -8 and +8 uA at tt, and by at most 0.26 % of the charge over the corners (slow_cold), so the bow is smaller than the 0.3 % FS feared.
+     - inl bench with stepped windows (at most 0.318 % FS, extracted); ``python3 -m rubec.budget`` lag term, which also picks IQ = 1.5 IB for it. The model bench's step runs at +-2 and +-8 uA at every corner: the lag falls from 6.78 and 6.79 % at -2 and +2 uA to 6.66 and 6.69 % at -8 and +8 uA at tt, and by at most 0.26 % of the charge over the corners (slow_cold), so the bow is smaller than the 0.3 % FS feared.
    * - 4
      - A pointwise gain Iz/Ix counts offset at small inputs (a 1 % N/P difference gives 1.05 or 0.95 at +-1 uA), and a 10 MOhm bitline resistance returned to VSS adds 150 nA.
      - Blocks gain_min and gain_max, corrupts offset_raw_na
@@ -36,7 +36,7 @@ The plan was reviewed against the specification before design work, by hand arit
      - Keeping a bit while VOUT > VREF ends the search on the largest code whose net current is still negative, so the residual lies in (-25, 0] nA and the worst seed nears 42 nA at slow_hot.
      - Degrades the trimmed_offset margin
      - The comparator reference is VREF - 20 mV from the bench, half an LSB over 2 us, which centres the residual on zero.
-     - top bench at tt, slow_hot and fast_cold with 10 seeds each (worst 11.1 nA, extracted). The Icarus testbench (tb/rubec_trim_tb.sv, rows logic_failures and logic_checks) checks the final code against an independent calculation over offsets of both signs that reach every code from 0 to 63, with the comparator's offset drawn for each trim: 2133 checks, none failed.
+     - top bench at tt, slow_hot and fast_cold with 10 seeds each (worst 14.3 nA, extracted). The Icarus testbench (tb/rubec_trim_tb.sv, rows logic_failures and logic_checks) checks the final code against an independent calculation over offsets of both signs that reach every code from 0 to 63, with the comparator's offset drawn for each trim: 2133 checks, none failed.
    * - 6
      - At cap wcs the MIM alone is 1.375 pF and the node 1.48 pF, a gain of -15.5 % against 1.25 pF, so with the slow-corner lag the error reaches 20 to 21.5 % FS.
      - Blocks function at slow_hot and slow_cold
@@ -45,8 +45,8 @@ The plan was reviewed against the specification before design work, by hand arit
    * - 7
      - A model that leaves out the ADC's 50 fF, takes one time constant from the ac bench and ignores the skew of int_rst cannot agree within 1 % FS.
      - Blocks model_agreement
-     - The model takes the node's charge curve measured on the whole column, the charge lost for each sign and amplitude from step runs, and the window timed at the reset switch's gate. Building it showed one more term of the same size: the ADC switch's sampling delay and pedestal, which the model now takes from the same column run (doc/design_failures.md).
-     - model bench at every corner, row model_agreement: 0.043, 0.056, 0.079 and 0.050 % FS at tt, slow_hot, fast_cold and slow_cold (limit 1 % FS, extracted).
+     - The model takes the node's charge curve measured on the whole column, the charge lost for each sign and amplitude from step runs, and the window timed at the reset switch's gate. Building it showed one more term of the same size: the ADC switch's sampling error, which the model first took as a delay and a pedestal and now takes as a curve against the level of VOUT from the same column run (doc/design_failures.md, R12).
+     - model bench at every corner, row model_agreement: 0.036, 0.015, 0.034 and 0.034 % FS at tt, slow_hot, fast_cold and slow_cold (limit 1 % FS, extracted).
    * - 8
      - Random N/P mirror mismatch bows the transfer curve by about 0.3 % FS per sigma, which the trim cannot remove and the inl row, run without mismatch, cannot see.
      - Gap in verification
@@ -91,12 +91,12 @@ The first cut (commit a8882fe) was reviewed as netlists and waveforms, with tria
      - The reset switch's time constant was about 10 ns at tt. Current during the reset parks VOUT off VREF, a short reset after a full-scale or overload window leaves a residue, and an ADC switch that closes after the reset opens shares its charge; no bench ran these and no rule was stated.
      - Every windowed output in a controller's hands
      - The reset NMOS went from 0.5/0.6 um to 3/0.6 um and the PMOS from 0.8/0.5 um to 8.5/0.5 um, so a 25 ns reset is eight time constants at slow_hot; the PMOS's overlap charge cancels the NMOS channel charge, and dummies were tried and dropped (doc/design_failures.md). The README's port table and the datasheet state the rules: current after the reset opens, a reset of at least 25 ns at every corner, the ADC switch closed before win rises.
-     - recovery bench, a row of signoff/rubec.toml at every corner: at most 0.056 % FS at the four corners and 0.171 % FS at ff, 85 C, 3.0 V in ``make crossings`` (extracted, limit 0.5 % FS). At tt it prints a park of -13.9 and +11.9 mV at +10 and -10 uA, a pedestal of 0.02 mV, and 4.0 % FS lost by an ADC switch that closes 10 ns after the reset opens.
+     - recovery bench, a row of signoff/rubec.toml at every corner: at most 0.054 % FS at the four corners and 0.171 % FS at ff, 85 C, 3.0 V in ``make crossings`` (extracted, limit 0.5 % FS). At tt it prints a park of -13.9 and +11.9 mV at +10 and -10 uA, a pedestal of 0.02 mV, and 4.0 % FS lost by an ADC switch that closes 10 ns after the reset opens.
    * - R4
      - rst_n was stated as 20 us after power-up, measured at tt with a 1 us ramp; on a 1 ms ramp the trim would run at a dead supply. The power bench averaged at 10 to 12 us, before the DAC's reference settles.
      - Wrong figure, unclear rule
      - The wait counts from VDD passing 3.0 V: the top bench releases rst_n 18.7 us after that, and the trim's MSB step integrates from 22.5 us. The power bench reads at 40 to 42 us.
-     - dac_settling row of signoff/rubec.toml, at every corner on 1 us and 1 ms ramps: at most 3.5 nA at slow_hot on a 1 us ramp (limit 5 nA, a fifth of an LSB; extracted DAC). power row: 164.5 uW at tt.
+     - dac_settling row of signoff/rubec.toml, at every corner on 1 us and 1 ms ramps: at most 3.7 nA at slow_hot on a 1 us ramp (limit 5 nA, a fifth of an LSB; extracted DAC). power row: 180.6 uW at tt.
    * - R5
      - The dc and ac benches loaded X with the bitline model but not with the DAC's 95 drains.
      - Benches missed a load
@@ -111,7 +111,7 @@ The first cut (commit a8882fe) was reviewed as netlists and waveforms, with tria
      - ``.tran 1n 56.8u`` made 1 ns the largest step, so a top run took 369 to 707 s and the signoff run 44 minutes on 8 cores.
      - CI over its 30-minute aim
      - Every transient bench sets its largest step, with the reason in the deck. The top bench's figures with a 10 ns step against 1 ns at a8882fe: end-of-window error 9.23104 against 9.23118 % FS at tt, 8.0903 against 8.09031 at slow_hot, 10.2143 against 10.2146 at fast_cold, 7.90862 against 7.9085 at slow_cold, offsets equal within 1e-4 nA; the inl bench with a 2 ns step gave 0.20927 against 0.2081 % FS at tt.
-     - ``.ci/run`` on a clean clone of 4fd7647 took 1675 s on 8 cores. The model, rtl and flow benches and two more faults then took it to 2272 s on 2273455, so the top and recovery benches went to KLU, the top bench to a 50 ns cap and the DAC settling bench's cap to a 5000th of its ramp; on fb7a5bb ``.ci/run`` took 1617 s, of which 1374 s the spec check and 189 s the faults of signoff/rubec.toml, and every one of its 107 values was within 0.0013 nA and 0.0003 % FS of 2273455's. A last run on d18c679 printed the same values in 1375 s (README).
+     - ``.ci/run`` on a clean clone of 4fd7647 took 1675 s on 8 cores. The model, rtl and flow benches and two more faults then took it to 2272 s on 2273455, so the top and recovery benches went to KLU, the top bench to a 50 ns cap and the DAC settling bench's cap to a 5000th of its ramp; on fb7a5bb ``.ci/run`` took 1617 s, of which 1374 s the spec check and 189 s the faults of signoff/rubec.toml, and every one of its 107 values was within 0.0013 nA and 0.0003 % FS of 2273455's. A last run on d18c679 printed the same values in 1375 s. On e7645bc, with four more rows and the top bench at a 200 ns cap and trtol 20 in its trim, ``.ci/run`` took 1477 s, 1125 s of it the spec check and 303 s its three faults (README).
    * - R8
      - doc/plots.py imports matplotlib, which requirements.txt did not list.
      - A new user's plot run fails
@@ -122,3 +122,53 @@ The first cut (commit a8882fe) was reviewed as netlists and waveforms, with tria
      - A figure may rest on an unsettled node
      - The bench held VY, VREF and VCMP at their levels while both supplies were at zero, which forward-biased the wells and left the unpowered latches and the ADC's hold node to gmin. The references now ramp with the supplies, so every node starts at zero.
      - The top bench's logs at the four corners carry no gmin or source stepping message. At fast_cold the transient then met the level shifters' balanced latches during the ramp, which the bench's 1 TOhm node shunt carries (doc/design_failures.md).
+
+Review of the signed-off column
+-------------------------------
+
+The signed-off column (commit dfd8536) was run again beyond its own benches: the inl bench at ten mismatch samples of slow_cold, a DC search for each sample's trim code followed by a temperature change with the code held, the comparator at 100 samples, and a reading of the plan for an array of columns and a power-down. The first four findings are closed below. Figures come from the signoff run on e7645bc that the README names (conveyor and DAC extracted, the other cells from their schematics) unless a figure names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - R10
+     - At slow_cold, samples 7, 9 and 10 of ten of the inl bench failed gmin and source stepping, started from ngspice's own ramp, and read 1.46 to 1.68 % FS, while the DAC's reference needs about 20 us to wake.
+     - A locked row that could pass or fail on the solver's start
+     - The node without a settled state was the DAC's unit gate PG, which the transient fallback left at 2.58 V instead of 2.00 V in sample 7. The fallback itself came from the comparator: from an all-zero guess Newton could not find its precharged state, and giving the four internal nodes of the StrongARM (at VDD while the clock is low) as a start hint let dynamic gmin stepping converge. The circuit has one state there, so the circuit is unchanged and the inl deck gives that hint; the top bench starts from a dead circuit and needs none, and the drift bench holds no comparator. The inl bench prints op_fallback from its own log and dac_gate_drift_mv, the top bench prints PG's movement from the MSB step to the trim's end, and the windows keep their order. With the start settled the inl bench's schedule was shortened (0.5 us first reset, 150 ns resets, 350 ns periods) and moved to KLU; the nominal INL at slow_cold moved from 0.31674 to 0.31723 % FS.
+     - Rows inl_start (no fallback in any of ten samples at slow_cold) and inl_mismatch (worst 0.496 % FS of ten samples, mean 0.345 and sigma 0.071 % FS, limit 0.5) in signoff/rubec.toml, with PG moving at most 0.017 mV across the windows. ``make mismatch`` runs the inl deck at ten samples of every corner (@MMRUN@). The comparator bench, also run with samples, fell back in none of 20 samples at slow_hot (``signoff sim ... comp --samples 20``).
+   * - R11
+     - With the code found at one end of the temperature range and held, ten samples read after a change to the other end gave up to 51.9 nA at ff, 3.6 V from 0 to 85 C, before the SAR's own residual.
+     - The main figure held only at the trim's temperature
+     - The drift bench (benches/drift.sp with rubec/drift_post.py) sweeps every code at 0 C and at 85 C on one mismatch draw and runs the SAR's decision on each sweep. It showed that the raw offset moves by only 1 to 4 % from 0 to 85 C, because IQ rises with the loop current as the mirrors' gm/Id falls, while the DAC step, a copy of the loop current, rose by 13 to 15 %. Three attempts to lower the raw offset through the mirrors cut the drift to 36.6 to 47.7 nA but raised the nominal INL at slow_cold by 0.05 to 0.14 % FS (doc/design_failures.md). The fix makes the DAC step follow the offset instead: rubec_bias feeds IB2 through a degenerated mirror with rhigh on its input and rppd on its output, so the DAC step falls by 5 % from 0 to 85 C. The budget carries the drift as a term.
+     - Row offset_drift at tt, slow_hot and fast_cold, ten samples each, with the worst code that a comparator within 22 mV of its reference could leave: worst of ten samples 28.2 nA at tt, 35.9 nA at ss 3.0 V and 29.0 nA at ff 3.6 V (22.8, 20.0 and 20.4 nA with an exact comparator) (limit 50 nA). ``make drift-logic`` on 2c35085: at ten samples of tt the DC search picked the logic's code or one above it (three of ten), and the DC offset at the logic's code lay within 4.6 nA of the logic's 1 us offset.
+   * - R12
+     - The model gave 0.07 % FS of INL at fast_cold against 0.22 % FS from the inl bench, and its mismatch sweep did not share the inl bench's draws.
+     - The model could not stand in for long mismatch records
+     - The missing term was the ADC switch's sampling error over the whole swing, which bends by about 2.4 mV at fast_cold. The model bench reads it as a curve from nine test windows and adds it at the level that VOUT reaches. The bench model_and_inl, the model bench with ``--inl``, also runs the inl deck itself, which places the column first as every block deck does, so the same seed gives the same devices the same draws (checked on six devices' delvto in every deck at two seeds).
+     - Row model_inl_agreement at every corner: 0.015, 0.008, 0.021 and 0.039 % FS at tt, slow_hot, fast_cold and slow_cold (limit 0.1), with agree_pct at most 0.036 % FS. ``make mismatch`` (@MMRUN@): @MMAGREE@ over ten samples of slow_cold.
+   * - R13
+     - ``make main`` needed the drawn cells, which only ``make layout`` made.
+     - Set-up failed on a fresh machine
+     - ``make main`` depends on the layout.
+     - The README's set-up line and ``make main`` on a fresh clone of 2c35085 with an empty HOME: exit 0, the top bench at tt printed a function error of 10.342 % FS.
+   * - R14
+     - The trim DAC is 55,220 um2, 87 % of the drawn area.
+     - Area far beyond what its matching needs
+     - Not done in this cut. Folding the DAC comes with drawing the remaining cells.
+     - Open.
+   * - R15
+     - A VREF shared by many columns slows each column's reset.
+     - Blocks the array mode when it is built
+     - Not done in this cut, because the array mode is not built.
+     - Open.
+   * - R16
+     - A power-down is not built; the start-up pull-up is always on and the DAC's reference wakes slowly.
+     - Blocks the power-down mode when it is built
+     - Not done in this cut, because the power-down mode is not built.
+     - Open.

@@ -235,6 +235,7 @@ def evaluate(folder, corner, temp_c, with_inl=False):
         "sample_error_span_mv": float(np.ptp(errors)) * 1e3,
         "reset_open_ns": nominal.open * 1e9,
         "window_close_ns": nominal.close * 1e9,
+        "column_op_fallback": operating_point_fallback(folder / "model_column.log"),
     }
 
     # the inl bench's 21 windows

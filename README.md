@@ -21,38 +21,42 @@ The design follows the trade of current range against noise and mismatch distort
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on a clean clone of commit fb7a5bb, with an empty HOME. The conveyor (rubec_ccii) and the trim DAC (rubec_dac) are drawn by `layout/rubec_layout.py` and simulated from their extracted layout, capacitance only; the other cells are simulated from their schematics (netlists with junction areas and estimated wire loads). The From column says which netlists a row's bench ran on. signoff's own table labels every row of this run "on the schematic", and labels a row plainly "met" only in the drawn cells' own configurations, where the one cell of the bench is extracted. The model's figures come from the model bench in the same run, which makes its block runs on the same netlists. The datasheet (doc/datasheet.md) gives each figure at every corner.
+Every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on a clean clone of commit e7645bc, with an empty HOME. The conveyor (rubec_ccii) and the trim DAC (rubec_dac) are drawn by `layout/rubec_layout.py` and simulated from their extracted layout, capacitance only; the other cells are simulated from their schematics (netlists with junction areas and estimated wire loads). The From column says which netlists a row's bench ran on. signoff's own table labels every row of this run "on the schematic", and labels a row plainly "met" only in the drawn cells' own configurations, where the one cell of the bench is extracted. The model's figures come from the model bench in the same run, which makes its block runs on the same netlists. The datasheet (doc/datasheet.md) gives each figure at every corner.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
 | gain_min | ≥ 0.97 | 0.9999 | slow_hot | extracted conveyor and DAC |
 | gain_max | ≤ 1.03 | 1.0002 | fast_cold | extracted conveyor and DAC |
 | x_swing | ≤ 200 mV | 58.3 mV | slow_hot | extracted conveyor and DAC |
-| inl | ≤ 0.5 % FS | 0.317 % FS | slow_cold | extracted conveyor and DAC |
+| inl | ≤ 0.5 % FS | 0.318 % FS | slow_cold | extracted conveyor and DAC |
 | bandwidth | ≥ 10 MHz | 33.3 MHz | slow_hot | extracted conveyor and DAC |
-| trimmed_offset | ≤ 50 nA | 11.1 nA | tt, sample 5 of 10 | extracted conveyor and DAC, whole circuit with its logic |
+| trimmed_offset | ≤ 50 nA | 14.3 nA | tt, sample 2 of 10 | extracted conveyor and DAC, whole circuit with its logic |
 | noise | ≤ 0.6 mV | 0.484 mV | fast_cold | extracted conveyor and DAC, .noise estimate |
-| power | ≤ 230 µW | 164.5 µW | tt | extracted conveyor and DAC, read 40 to 42 µs after power-up |
+| power | ≤ 230 µW | 180.6 µW | tt | extracted conveyor and DAC, read 40 to 42 µs after power-up |
 | bias_startup | 2.5 to 10 µA | 4.05 µA | slow_cold, 100 ns ramp | schematic (rubec_bias is not drawn) |
 | comparator_offset_sigma | ≤ 5 mV | 4.20 mV | slow_hot, 20 samples | schematic (rubec_comp is not drawn) |
-| trim_range | ≥ 0.75 µA | 0.769 µA | tt | extracted DAC |
-| trim_step | ≤ 25 nA | 24.70 nA | tt | extracted DAC |
+| trim_range | ≥ 0.75 µA | 0.765 µA | tt | extracted DAC |
+| trim_step | ≤ 25 nA | 24.59 nA | tt | extracted DAC |
 | function_tt | ≤ 20 % FS | 10.34 % FS | tt | extracted conveyor and DAC, whole circuit with its logic |
-| function | ≤ 20 % FS | 11.43 % FS | fast_cold | extracted conveyor and DAC, whole circuit with its logic |
-| dac_settling (own row) | ≤ 5 nA | 3.54 nA | slow_hot, 1 µs ramp | extracted DAC |
-| recovery (own row) | ≤ 0.5 % FS | 0.056 % FS | fast_cold | extracted conveyor and DAC, whole column |
-| model_agreement | ≤ 1 % FS | 0.079 % FS | fast_cold | model against the whole column at ±8 µA, extracted conveyor and DAC |
-| model_inl (own row) | ≤ 0.5 % FS | 0.347 % FS | slow_cold | model, 201 inputs from −10 to +10 µA |
+| function | ≤ 20 % FS | 11.46 % FS | fast_cold | extracted conveyor and DAC, whole circuit with its logic |
+| dac_settling (own row) | ≤ 5 nA | 3.71 nA | slow_hot, 1 µs ramp | extracted DAC |
+| recovery (own row) | ≤ 0.5 % FS | 0.054 % FS | tt | extracted conveyor and DAC, whole column |
+| model_agreement | ≤ 1 % FS | 0.036 % FS | tt | model against the whole column at ±8 µA, extracted conveyor and DAC |
+| model_inl (own row) | ≤ 0.5 % FS | 0.357 % FS | slow_cold | model, 201 inputs from −10 to +10 µA |
+| inl_mismatch (own row) | ≤ 0.5 % FS | 0.496 % FS | slow_cold, sample 4 of 10 | extracted conveyor and DAC, inl bench at ten mismatch samples |
+| inl_start (own row) | 0 | 0 | slow_cold, 10 samples | the same inl runs, operating points that fell back to ngspice's transient ramp |
+| offset_drift (own row) | ≤ 50 nA | 35.9 nA | slow_hot, sample 4 of 10 | extracted conveyor and DAC, drift bench at 0 and 85 C, ten samples at tt, slow_hot and fast_cold |
+| model_inl_agreement (own row) | ≤ 0.1 % FS | 0.039 % FS | slow_cold | model INL against the inl deck run in the model bench, extracted conveyor and DAC |
 | logic_failures | 0 | 0 | | Icarus testbench of rubec_trim around the model's column |
 | logic_checks | ≥ 64 | 2133 | | the same testbench, every trim code reached |
 | logic_reset | 0 | 0 | | Icarus reset test with every input at x |
 | flow_violations | 0 | 0 | | rubec_trim routed by the stock ORFS flow |
 | flow_slack_slow | ≥ 0 ns | 0.390 ns | slow, 1.08 V, 125 C, 5 % derate | hold, from the flow's extraction |
 | flow_slack_fast | ≥ 0 ns | 0.164 ns | fast, 1.32 V, −40 C, 5 % derate | hold, from the flow's extraction |
-| untrimmed_offset_sigma (stretch) | ≤ 100 nA | 190 nA, unmet | fast_cold, 10 samples | extracted conveyor and DAC |
+| untrimmed_offset_sigma (stretch) | ≤ 100 nA | 146 nA, unmet | fast_cold, 10 samples | extracted conveyor and DAC |
 | dynamic_range (stretch) | ≥ 62 dB | 62.3 dB | fast_cold | model, full-scale sine over the noise on the real node |
 
-The run ends in `SIGNOFF PASS`. Every binding row is met and every part of the specification is built, so signoff/pending holds no row. The stretch row for the untrimmed offset is missed, at 190 nA sigma at fast_cold, because IQ was raised to 1.5 IB to hold the amplitude-dependent lag. It gates nothing and the trim absorbs it (4.6 sigma of range at fast_cold); signoff/pending names it in its comments, since signoff does not take a stretch row as a pending row. Over ten mismatch samples of each corner (`make mismatch`, outside CI) the model's INL reaches 0.52 % FS at slow_cold in the worst sample, which the datasheet reports.
+The run ends in `SIGNOFF PASS`. Every binding row is met and every part of the specification is built, so signoff/pending holds no row. The stretch row for the untrimmed offset is missed, at 146 nA sigma at fast_cold (105 to 146 nA over the three corners with samples), because IQ was raised to 1.5 IB to hold the amplitude-dependent lag. It gates nothing and the trim absorbs it (the DAC's range is 5.3 sigma at fast_cold, see the datasheet's trim coverage); signoff/pending names it in its comments, since signoff does not take a stretch row as a pending row. The thinnest margin is in inl_mismatch, where the inl bench reads up to 0.496 % FS at ten mismatch samples of slow_cold (sample 4), 0.004 % FS under the limit. None of those ten samples fell back to ngspice's transient ramp for its operating point. After one trim, the offset read at the other end of 0 to 85 C stays within 35.9 nA, and the model's INL is within 0.039 % FS of the inl bench's at every corner.
 
 The same run signs off the drawn cells alone (`signoff/rubec_ccii.toml` and `signoff/rubec_dac.toml`, each SIGNOFF PASS: DRC with no error, LVS a match, extraction, one row on the block alone and an LVS fault), and the noise row at the crossings where it was tightest (`signoff/rubec_crossings.toml`, SIGNOFF PASS).
 
@@ -88,7 +92,7 @@ make test
 
 CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test`, prints `signoff/pending` and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`. `make crossings` runs every short bench, the recovery bench and the top bench once at the seven crossings of the specification's ranges (sweeps/crossings.toml, about 25 minutes on 5 cores, outside CI); `python3 doc/crossings_table.py --commit SHA` types its table into the datasheet. `make mismatch` runs the model bench, which runs the inl deck as well, at ten mismatch samples of each corner (sweeps/model_mismatch.toml, @MMTIME@ on 8 cores, outside CI). `make drift-logic` runs the top bench and the drift bench on the same ten samples at tt and prints the logic's codes and offsets beside the DC search's (about 7 minutes on 4 cores, outside CI). `make rtl-bench` runs the trim logic's Icarus testbench and reset test, and `make flow` the stock OpenROAD flow in build/flow.
 
-Every transient bench sets its largest step on purpose, with the reason in the deck. The whole of `.ci/run` on the commit named under Results took 1617 s (27 minutes) on 8 cores, layout, tests and the four configurations included, against the specification's aim of 30 minutes. The spec check of signoff/rubec.toml took 1374 s of it, 34 of its runs being the top bench, and its five planted faults 189 s. The run before it, on 2273455, took 2272 s; the top and recovery benches then went to KLU, the top bench's step cap from 10 to 50 ns and the DAC settling bench's to a 5000th of its ramp, and every value of the spec check moved by at most 0.0013 nA and 0.0003 % FS. A last run on d18c679, which only dropped an unused sense source from the model's DC deck, printed the same 107 values (one differs in its seventh digit) in 1375 s, 1137 s of it the spec check. It was not timed on fewer cores.
+Every transient bench sets its largest step on purpose, with the reason in the deck. The top bench, for example, runs on KLU with a 200 ns cap and loosens trtol to 20 during the trim. The whole of `.ci/run` on the commit named under Results took 1477 s (25 minutes) on 8 cores, layout, tests and the four configurations included, against the specification's aim of 30 minutes. The spec check of signoff/rubec.toml took 1125 s of it, 34 of its runs being the top bench, and its three planted faults 303 s. It was not timed on fewer cores.
 
 ## Logic ports
 
@@ -104,10 +108,10 @@ Every transient bench sets its largest step on purpose, with the reason in the d
 | cmp_clk | out | comparator strobe |
 | busy, done | out | trim running, trim finished since the last reset |
 
-The window that the integrator sees runs from the reset switch opening to the ADC switch opening, so it starts one logic, buffer and shifter delay after win rises (see the datasheet for that delay at each corner). A column controller keeps three rules, which the recovery bench runs (figures from the signoff run on fb7a5bb named under Results, extracted conveyor and DAC):
+The window that the integrator sees runs from the reset switch opening to the ADC switch opening, so it starts one logic, buffer and shifter delay after win rises (see the datasheet for that delay at each corner). A column controller keeps three rules, which the recovery bench runs (figures from the signoff run on e7645bc named under Results, extracted conveyor and DAC):
 
 - The bitline current starts after the reset has opened. Current that flows while the reset is closed parks VOUT at VREF − Ix·Ron: −13.9 mV at +10 µA and +11.9 mV at −10 µA at tt.
-- The reset lasts at least 25 ns, at every corner. Windows at +10, −10, +20 (overload) and 0 µA back to back with 25 ns resets differ from the same windows after 300 ns resets by at most 0.056 % FS at the four corners (limit 0.5 % FS).
+- The reset lasts at least 25 ns, at every corner. Windows at +10, −10, +20 (overload) and 0 µA back to back with 25 ns resets differ from the same windows after 300 ns resets by at most 0.054 % FS at the four corners (limit 0.5 % FS).
 - The column ADC's sampling switch is closed before win rises and opens before win falls. A switch that closes 10 ns after the reset has opened shares its charge and costs 4.0 % FS at tt.
 
 ## Repository
