@@ -51,7 +51,7 @@ The plan was reviewed against the specification before design work, by hand arit
      - Random N/P mirror mismatch bows the transfer curve by about 0.3 % FS per sigma, which the trim cannot remove and the inl row, run without mismatch, cannot see.
      - Gap in verification
      - The model reports the INL from mismatch. The mismatch is taken from seeded runs of the model bench's own block decks rather than from the top bench's, so that each sample's DC transfer carries its N/P mirror difference into the model. No limit changes.
-     - ``make mismatch`` on f744afb, ten samples at each corner: the model's INL over 201 inputs is at most 0.289, 0.433, 0.180 and 0.520 % FS at tt, slow_hot, fast_cold and slow_cold (sigma 0.045 to 0.100 % FS), so mismatch adds up to about 0.17 % FS. The worst sample at slow_cold is above 0.5 % FS; the datasheet reports it. The model agrees with the column within 0.09 % FS at every sample.
+     - ``make mismatch`` on e7645bc (slow_cold again on ff53920), ten samples at each corner, which now runs the inl deck too: the transistors' INL is at most 0.356, 0.434, 0.308 and 0.496 % FS at tt, slow_hot, fast_cold and slow_cold (sigma 0.037 to 0.071 % FS), and the model's over 201 inputs at most 0.354, 0.460, 0.282 and 0.557 % FS. The model's worst sample at slow_cold is above 0.5 % FS, a listed miss of the sweep's own row that the datasheet reports. The row inl_mismatch holds the transistors' INL at ten samples of slow_cold in CI. An earlier run on f744afb, before the model took the sampling error as a curve, gave the model's INL at most 0.520 % FS.
    * - 9
      - A registered int_rst cannot make a 100 ns window from a 1 MHz clock.
      - Blocks every windowed row in normal mode
@@ -81,17 +81,17 @@ The first cut (commit a8882fe) was reviewed as netlists and waveforms, with tria
      - Noise at ff, 85 C, 3.6 V with bcs passives was 0.610 mV against 0.6 mV (0.587 mV at 3.0 V, 0.577 mV at ss, 85 C, 3.0 V with bcs passives), schematic, first cut. IB is a third above tt there, IQ/IB rises to 1.60 and the bcs MIM leaves the node at 1.07 pF.
      - Binding row missed at an allowed corner
      - The budget carries each corner's IB, IQ/IB and MIM. The mirrors went to W/L 18 and 5.8 at the same 40 um^2, so their gm/Id there falls from 10 to about 8, and the cascode diodes were lengthened to keep the mirrors' margin (doc/design_failures.md).
-     - ``make crossings`` on a68ee95: 0.549 mV at ff, 85 C, 3.6 V (extracted). Kept as the noise row of signoff/rubec_crossings.toml at ff, 85 C at 3.0 and 3.6 V and at ss, 85 C with bcs passives, run in CI.
+     - ``make crossings`` on a68ee95: 0.549 mV at ff, 85 C, 3.6 V (extracted), and 0.547 mV on e7645bc. Kept as the noise row of signoff/rubec_crossings.toml at ff, 85 C at 3.0 and 3.6 V and at ss, 85 C with bcs passives, run in CI.
    * - R2
      - The crossings of the ranges had not been run.
      - Corners not closed
      - Every short bench, the recovery bench and the top bench run once at seven crossings: ss, 0 C, 3.6 V; ff, 85 C at 3.0 and 3.6 V; ss MOS with bcs passives hot and cold; ff MOS with wcs passives hot and cold.
-     - ``make crossings`` on a68ee95 (sweeps/crossings.toml, about 25 minutes on 5 cores): every row met at every crossing (extracted); its table is in the datasheet. The DAC's range and step, binding at tt only, are printed there (0.650 to 0.991 uA, 20.8 to 31.9 nA).
+     - ``make crossings`` on a68ee95 (sweeps/crossings.toml, about 25 minutes on 5 cores): every row met at every crossing (extracted); its table is in the datasheet. The DAC's range and step, binding at tt only, are printed there (0.650 to 0.991 uA, 20.8 to 31.9 nA). Run again on e7645bc, with the DAC's reference flat over temperature: every row met, the step 22.9 to 25.2 nA, the recovery row at most 0.172 % FS.
    * - R3
      - The reset switch's time constant was about 10 ns at tt. Current during the reset parks VOUT off VREF, a short reset after a full-scale or overload window leaves a residue, and an ADC switch that closes after the reset opens shares its charge; no bench ran these and no rule was stated.
      - Every windowed output in a controller's hands
      - The reset NMOS went from 0.5/0.6 um to 3/0.6 um and the PMOS from 0.8/0.5 um to 8.5/0.5 um, so a 25 ns reset is eight time constants at slow_hot; the PMOS's overlap charge cancels the NMOS channel charge, and dummies were tried and dropped (doc/design_failures.md). The README's port table and the datasheet state the rules: current after the reset opens, a reset of at least 25 ns at every corner, the ADC switch closed before win rises.
-     - recovery bench, a row of signoff/rubec.toml at every corner: at most 0.054 % FS at the four corners and 0.171 % FS at ff, 85 C, 3.0 V in ``make crossings`` (extracted, limit 0.5 % FS). At tt it prints a park of -13.9 and +11.9 mV at +10 and -10 uA, a pedestal of 0.02 mV, and 4.0 % FS lost by an ADC switch that closes 10 ns after the reset opens.
+     - recovery bench, a row of signoff/rubec.toml at every corner: at most 0.054 % FS at the four corners and 0.172 % FS at ff, 85 C, 3.0 V in ``make crossings`` on e7645bc (extracted, limit 0.5 % FS). At tt it prints a park of -13.9 and +11.9 mV at +10 and -10 uA, a pedestal of 0.02 mV, and 4.0 % FS lost by an ADC switch that closes 10 ns after the reset opens.
    * - R4
      - rst_n was stated as 20 us after power-up, measured at tt with a 1 us ramp; on a 1 ms ramp the trim would run at a dead supply. The power bench averaged at 10 to 12 us, before the DAC's reference settles.
      - Wrong figure, unclear rule
@@ -140,8 +140,8 @@ The signed-off column (commit dfd8536) was run again beyond its own benches: the
    * - R10
      - At slow_cold, samples 7, 9 and 10 of ten of the inl bench failed gmin and source stepping, started from ngspice's own ramp, and read 1.46 to 1.68 % FS, while the DAC's reference needs about 20 us to wake.
      - A locked row that could pass or fail on the solver's start
-     - The node without a settled state was the DAC's unit gate PG, which the transient fallback left at 2.58 V instead of 2.00 V in sample 7. The fallback itself came from the comparator: from an all-zero guess Newton could not find its precharged state, and giving the four internal nodes of the StrongARM (at VDD while the clock is low) as a start hint let dynamic gmin stepping converge. The circuit has one state there, so the circuit is unchanged and the inl deck gives that hint; the top bench starts from a dead circuit and needs none, and the drift bench holds no comparator. The inl bench prints op_fallback from its own log and dac_gate_drift_mv, the top bench prints PG's movement from the MSB step to the trim's end, and the windows keep their order. With the start settled the inl bench's schedule was shortened (0.5 us first reset, 150 ns resets, 350 ns periods) and moved to KLU; the nominal INL at slow_cold moved from 0.31674 to 0.31723 % FS.
-     - Rows inl_start (no fallback in any of ten samples at slow_cold) and inl_mismatch (worst 0.496 % FS of ten samples, mean 0.345 and sigma 0.071 % FS, limit 0.5) in signoff/rubec.toml, with PG moving at most 0.017 mV across the windows. ``make mismatch`` runs the inl deck at ten samples of every corner (@MMRUN@). The comparator bench, also run with samples, fell back in none of 20 samples at slow_hot (``signoff sim ... comp --samples 20``).
+     - The node without a settled state was the DAC's unit gate PG, which the transient fallback left at 2.58 V instead of 2.00 V in sample 7. The fallback itself came from the comparator: from an all-zero guess Newton could not find its precharged state, and giving the four internal nodes of the StrongARM (at VDD while the clock is low) as a start hint let dynamic gmin stepping converge. The circuit has one state there, so the circuit is unchanged and the inl deck gives that hint, as does the model's column deck since ``make mismatch`` showed the same fallback there in one sample (doc/design_failures.md); the top bench starts from a dead circuit and needs none, and the drift bench holds no comparator. The inl bench prints op_fallback from its own log and dac_gate_drift_mv, the top bench prints PG's movement from the MSB step to the trim's end, and the windows keep their order. With the start settled the inl bench's schedule was shortened (0.5 us first reset, 150 ns resets, 350 ns periods) and moved to KLU; the nominal INL at slow_cold moved from 0.31674 to 0.31723 % FS.
+     - Rows inl_start (no fallback in any of ten samples at slow_cold), model_start (none at the four corners) and inl_mismatch (worst 0.496 % FS of ten samples, mean 0.345 and sigma 0.071 % FS, limit 0.5) in signoff/rubec.toml, with PG moving at most 0.017 mV across the windows. ``make mismatch`` runs the inl deck at ten samples of every corner (on e7645bc, its slow_cold samples again on ff53920 with the column deck's start hint). The comparator bench, also run with samples, fell back in none of 20 samples at slow_hot (``signoff sim ... comp --samples 20``).
    * - R11
      - With the code found at one end of the temperature range and held, ten samples read after a change to the other end gave up to 51.9 nA at ff, 3.6 V from 0 to 85 C, before the SAR's own residual.
      - The main figure held only at the trim's temperature
@@ -151,7 +151,7 @@ The signed-off column (commit dfd8536) was run again beyond its own benches: the
      - The model gave 0.07 % FS of INL at fast_cold against 0.22 % FS from the inl bench, and its mismatch sweep did not share the inl bench's draws.
      - The model could not stand in for long mismatch records
      - The missing term was the ADC switch's sampling error over the whole swing, which bends by about 2.4 mV at fast_cold. The model bench reads it as a curve from nine test windows and adds it at the level that VOUT reaches. The bench model_and_inl, the model bench with ``--inl``, also runs the inl deck itself, which places the column first as every block deck does, so the same seed gives the same devices the same draws (checked on six devices' delvto in every deck at two seeds).
-     - Row model_inl_agreement at every corner: 0.015, 0.008, 0.021 and 0.039 % FS at tt, slow_hot, fast_cold and slow_cold (limit 0.1), with agree_pct at most 0.036 % FS. ``make mismatch`` (@MMRUN@): @MMAGREE@ over ten samples of slow_cold.
+     - Row model_inl_agreement at every corner: 0.015, 0.008, 0.021 and 0.039 % FS at tt, slow_hot, fast_cold and slow_cold (limit 0.1), with agree_pct at most 0.036 % FS. ``make mismatch`` (on e7645bc, its slow_cold samples again on ff53920 with the column deck's start hint): at most 0.076 % FS over ten samples of slow_cold.
    * - R13
      - ``make main`` needed the drawn cells, which only ``make layout`` made.
      - Set-up failed on a fresh machine

@@ -46,6 +46,7 @@ Every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on a
 | inl_mismatch (own row) | ≤ 0.5 % FS | 0.496 % FS | slow_cold, sample 4 of 10 | extracted conveyor and DAC, inl bench at ten mismatch samples |
 | inl_start (own row) | 0 | 0 | slow_cold, 10 samples | the same inl runs, operating points that fell back to ngspice's transient ramp |
 | offset_drift (own row) | ≤ 50 nA | 35.9 nA | slow_hot, sample 4 of 10 | extracted conveyor and DAC, drift bench at 0 and 85 C, ten samples at tt, slow_hot and fast_cold |
+| model_start (own row) | 0 | 0 | every corner | the model's column deck, operating points that fell back to ngspice's transient ramp (signoff run on ff53920's tree) |
 | model_inl_agreement (own row) | ≤ 0.1 % FS | 0.039 % FS | slow_cold | model INL against the inl deck run in the model bench, extracted conveyor and DAC |
 | logic_failures | 0 | 0 | | Icarus testbench of rubec_trim around the model's column |
 | logic_checks | ≥ 64 | 2133 | | the same testbench, every trim code reached |
@@ -57,6 +58,8 @@ Every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on a
 | dynamic_range (stretch) | ≥ 62 dB | 62.3 dB | fast_cold | model, full-scale sine over the noise on the real node |
 
 The run ends in `SIGNOFF PASS`. Every binding row is met and every part of the specification is built, so signoff/pending holds no row. The stretch row for the untrimmed offset is missed, at 146 nA sigma at fast_cold (105 to 146 nA over the three corners with samples), because IQ was raised to 1.5 IB to hold the amplitude-dependent lag. It gates nothing and the trim absorbs it (the DAC's range is 5.3 sigma at fast_cold, see the datasheet's trim coverage); signoff/pending names it in its comments, since signoff does not take a stretch row as a pending row. The thinnest margin is in inl_mismatch, where the inl bench reads up to 0.496 % FS at ten mismatch samples of slow_cold (sample 4), 0.004 % FS under the limit. None of those ten samples fell back to ngspice's transient ramp for its operating point. After one trim, the offset read at the other end of 0 to 85 C stays within 35.9 nA, and the model's INL is within 0.039 % FS of the inl bench's at every corner.
+
+A last `.ci/run` on a clean clone of b866240, whose tree is that of ff53920 (the model's column deck with the comparator's start hint, and the model_start row), also ended in SIGNOFF PASS for all four configurations. Its values equal those of e7645bc but for the model's agreement, which moved by at most 0.001 % FS. It ran beside a mismatch sweep, so its time is not quoted.
 
 The same run signs off the drawn cells alone (`signoff/rubec_ccii.toml` and `signoff/rubec_dac.toml`, each SIGNOFF PASS: DRC with no error, LVS a match, extraction, one row on the block alone and an LVS fault), and the noise row at the crossings where it was tightest (`signoff/rubec_crossings.toml`, SIGNOFF PASS).
 
@@ -90,7 +93,7 @@ The tests of the budget, the layout rule checks and the measurement scripts:
 make test
 ```
 
-CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test`, prints `signoff/pending` and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`. `make crossings` runs every short bench, the recovery bench and the top bench once at the seven crossings of the specification's ranges (sweeps/crossings.toml, about 25 minutes on 5 cores, outside CI); `python3 doc/crossings_table.py --commit SHA` types its table into the datasheet. `make mismatch` runs the model bench, which runs the inl deck as well, at ten mismatch samples of each corner (sweeps/model_mismatch.toml, @MMTIME@ on 8 cores, outside CI). `make drift-logic` runs the top bench and the drift bench on the same ten samples at tt and prints the logic's codes and offsets beside the DC search's (about 7 minutes on 4 cores, outside CI). `make rtl-bench` runs the trim logic's Icarus testbench and reset test, and `make flow` the stock OpenROAD flow in build/flow.
+CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test`, prints `signoff/pending` and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`. `make crossings` runs every short bench, the recovery bench and the top bench once at the seven crossings of the specification's ranges (sweeps/crossings.toml, about 25 minutes on 5 cores, outside CI); `python3 doc/crossings_table.py --commit SHA` types its table into the datasheet. `make mismatch` runs the model bench, which runs the inl deck as well, at ten mismatch samples of each corner (sweeps/model_mismatch.toml, about 30 minutes on 8 cores, outside CI). `make drift-logic` runs the top bench and the drift bench on the same ten samples at tt and prints the logic's codes and offsets beside the DC search's (about 7 minutes on 4 cores, outside CI). `make rtl-bench` runs the trim logic's Icarus testbench and reset test, and `make flow` the stock OpenROAD flow in build/flow.
 
 Every transient bench sets its largest step on purpose, with the reason in the deck. The top bench, for example, runs on KLU with a 200 ns cap and loosens trtol to 20 during the trim. The whole of `.ci/run` on the commit named under Results took 1477 s (25 minutes) on 8 cores, layout, tests and the four configurations included, against the specification's aim of 30 minutes. The spec check of signoff/rubec.toml took 1125 s of it, 34 of its runs being the top bench, and its three planted faults 303 s. It was not timed on fewer cores.
 

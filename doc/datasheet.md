@@ -2,7 +2,7 @@
 
 RUBEC reads one column of an analog in-memory-compute array on IHP SG13G2. The bitline current, up to ±10 µA of either sign, flows into X of a class AB CCII+ conveyor, which holds X at the Y voltage and copies the current to Z. Z discharges (for a positive current) a 1.25 pF integrating node for a 100 ns window, so the output at the end of the window is VOUT − VREF = −Ix·T/C, and ±10 µA gives ∓0.8 V. At start-up a 6-bit SAR trims the conveyor's offset with a current DAC into X.
 
-Unless a line says otherwise, every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on commit e7645bc. In that run the conveyor (rubec_ccii) and the trim DAC (rubec_dac) are simulated from their extracted layout (capacitance only), and the bias, integrator, comparator and level shifters from their schematic netlists with junction areas and estimated wire loads; a figure of a bench without the conveyor or the DAC is a schematic figure and says so. Figures of the model say so; the model bench makes its block runs on the same netlists in the same signoff run. The model over mismatch comes from `make mismatch` on commit f744afb, and the crossings from `make crossings` on commit a68ee95, with the same netlists and the same circuits; the crossings' top bench ran without the 1 TΩ node shunt that commit 9e6303c added for the fast_cold power-up. Budget figures come from `python3 -m rubec.budget` and say so.
+Unless a line says otherwise, every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on commit e7645bc. In that run the conveyor (rubec_ccii) and the trim DAC (rubec_dac) are simulated from their extracted layout (capacitance only), and the bias, integrator, comparator and level shifters from their schematic netlists with junction areas and estimated wire loads; a figure of a bench without the conveyor or the DAC is a schematic figure and says so. Figures of the model say so; the model bench makes its block runs on the same netlists in the same signoff run. The model and the INL over mismatch come from `make mismatch` on commit e7645bc (its slow_cold samples again on ff53920, see INL over mismatch), and the crossings from `make crossings` on commit e7645bc, with the same netlists and the same circuits. Budget figures come from `python3 -m rubec.budget` and say so.
 
 ## Operating conditions
 
@@ -125,7 +125,7 @@ A column controller keeps three rules, which the recovery bench runs at every co
 | Pedestal as the reset opens (mV) | | 0.02 | 1.09 | −1.25 | 0.79 |
 | ADC switch closing 10 ns late, error added (% FS) | | 4.0 | 3.6 | 4.5 | 3.6 |
 
-At the crossings the recovery row's worst is 0.171 % FS at ff, 85 C, 3.0 V.
+At the crossings the recovery row's worst is 0.172 % FS at ff, 85 C, 3.0 V (`make crossings` on e7645bc).
 
 ## Figures at each corner
 
@@ -161,27 +161,27 @@ The noise bench at tt, drawn by `python3 doc/plots.py noise RUN --netlists "extr
 
 ## Crossings of the ranges
 
-Each block's shortest bench, the recovery bench and the top bench ran once at the crossings that the specification's ranges allow beyond the four locked corners: slow and cold at 3.6 V, fast and hot at 3.0 V and 3.6 V, and passives against transistors. The rows are those of the locked limits of the same figure. Every crossing met its row. The DAC's range and step bind at tt only, because they scale with the bias as the offset does, and are shown for reading. Noise at ff, 85 C at 3.0 and 3.6 V and at ss, 85 C with bcs passives stays a row of signoff/rubec_crossings.toml, run in CI.
+Each block's shortest bench, the recovery bench and the top bench ran once at the crossings that the specification's ranges allow beyond the four locked corners: slow and cold at 3.6 V, fast and hot at 3.0 V and 3.6 V, and passives against transistors. The rows are those of the locked limits of the same figure. Every crossing met its row. The DAC's range and step bind at tt only and are shown for reading; the trim is held at the other corners by the trimmed offset. With IB2 flat over temperature the step stays within 22.9 to 25.2 nA over the crossings, where it spanned 20.8 to 31.9 nA when the DAC took a copy of the loop current (`make crossings` on a68ee95). Noise at ff, 85 C at 3.0 and 3.6 V and at ss, 85 C with bcs passives stays a row of signoff/rubec_crossings.toml, run in CI.
 
 <!-- crossings: typed by python3 doc/crossings_table.py; edit the script, not the table -->
-`make crossings` on commit a68ee95. Cells simulated from their extracted layout (capacitance only), as the sweep's configuration sets: rubec_ccii, rubec_dac; the others from their schematics. The netlist column of signoff's values reads: schematic.
+`make crossings` on commit e7645bc. Cells simulated from their extracted layout (capacitance only), as the sweep's configuration sets: rubec_ccii, rubec_dac; the others from their schematics. The netlist column of signoff's values reads: schematic.
 
 | Figure | Limit | ss_cold_3v6 | ff_hot_3v0 | ff_hot_3v6 | ss_bcs_hot | ss_bcs_cold | ff_wcs_hot | ff_wcs_cold |
 |---|---|---|---|---|---|---|---|---|
 | DC gain, least | ≥ 0.97 | 1 | 0.99994 | 1 | 0.99992 | 0.99996 | 1 | 1.0001 |
 | DC gain, greatest | ≤ 1.03 | 1.0002 | 1.0001 | 1.0001 | 1 | 1.0001 | 1.0002 | 1.0003 |
-| X movement (mV p-p) | ≤ 200 | 53.822 | 44.923 | 41.801 | 46.915 | 46.404 | 51.534 | 48.964 |
-| Bandwidth (MHz) | ≥ 10 | 36.15 | 41.77 | 44.87 | 40.657 | 41.283 | 37.291 | 39.183 |
-| INL (% FS) | ≤ 0.5 | 0.17059 | 0.19861 | 0.1189 | 0.28903 | 0.28402 | 0.15752 | 0.16744 |
-| Noise, .noise estimate (mV rms) | ≤ 0.6 | 0.34528 | 0.53025 | 0.54862 | 0.51999 | 0.45207 | 0.40889 | 0.36119 |
+| X movement (mV p-p) | ≤ 200 | 53.822 | 44.924 | 41.801 | 46.915 | 46.404 | 51.534 | 48.964 |
+| Bandwidth (MHz) | ≥ 10 | 36.159 | 41.773 | 44.871 | 40.658 | 41.283 | 37.291 | 39.182 |
+| INL (% FS) | ≤ 0.5 | 0.17073 | 0.1973 | 0.11907 | 0.28949 | 0.28531 | 0.15745 | 0.16798 |
+| Noise, .noise estimate (mV rms) | ≤ 0.6 | 0.3459 | 0.52863 | 0.54702 | 0.51837 | 0.45141 | 0.4087 | 0.36178 |
 | Bias after 100 ns / 1 ms ramps (µA) | 2.5 to 10 | 4.1173 / 4.1173 | 6.3621 / 6.3621 | 6.4482 / 6.4482 | 6.654 / 6.654 | 5.5259 / 5.5259 | 4.7471 / 4.7471 | 3.9617 / 3.9617 |
 | Comparator offset sigma, 20 samples (mV) | ≤ 5 | 3.8195 | 4.2407 | 3.8754 | 4.2026 | 4.1243 | 3.8753 | 3.7956 |
-| DAC code-32 settling at the MSB step, 1 µs / 1 ms ramps (nA) | ≤ 5 | 1.8286 / 0.6213 | 0.58299 / 5e-06 | 0.48795 / 0.84187 | 0.7673 / 3e-06 | 0.3847 / 0 | 2.0232 / 0.72409 | 1.1933 / 0.71114 |
-| DAC range (µA) | ≥ 0.75 at tt | 0.66192 | 0.95951 | 0.9872 | 0.99146 | 0.86501 | 0.73357 | 0.64964 |
-| DAC step (nA) | ≤ 25 at tt | 21.23 | 30.879 | 31.667 | 31.925 | 27.848 | 23.506 | 20.805 |
-| Trimmed offset, nominal (nA) | ≤ 50 | 10.38 | 6.1926 | 16.929 | 4.9556 | 5.8678 | 11.354 | 13.239 |
-| End-of-window error after trim (% FS) | ≤ 20 | 9.7154 | 11.285 | 11.316 | 10.827 | 10.667 | 9.6062 | 9.6123 |
-| Window after window, worst error (% FS) | ≤ 0.5 | 0.04125 | 0.1705 | 0.14175 | 0.10612 | 0.054875 | 0.07125 | 0.042375 |
+| DAC code-32 settling at the MSB step, 1 µs / 1 ms ramps (nA) | ≤ 5 | 0.67252 / 0.68839 | 2.1979 / 0.000117 | 1.895 / 0.739 | 3.1008 / 8.8e-05 | 0.70361 / 2e-05 | 2.1851 / 0.72062 | 0.47026 / 0.77977 |
+| DAC range (µA) | ≥ 0.75 at tt | 0.7795 | 0.72388 | 0.74223 | 0.74977 | 0.78279 | 0.71549 | 0.76031 |
+| DAC step (nA) | ≤ 25 at tt | 25.012 | 23.287 | 23.784 | 24.135 | 25.198 | 22.924 | 24.362 |
+| Trimmed offset, nominal (nA) | ≤ 50 | 11.008 | 6.2541 | 12.544 | 5.0945 | 6.0788 | 11.706 | 14.05 |
+| End-of-window error after trim (% FS) | ≤ 20 | 9.7221 | 11.285 | 11.676 | 10.837 | 10.669 | 9.6117 | 9.6232 |
+| Window after window, worst error (% FS) | ≤ 0.5 | 0.04025 | 0.17175 | 0.14475 | 0.10775 | 0.05525 | 0.071375 | 0.04175 |
 <!-- end of crossings -->
 
 ## The model
@@ -236,9 +236,24 @@ Before the sampling error was taken as a curve, the model gave 0.07 % FS of INL 
 
 A column in an array is one mismatch draw, so the INL is shown over samples as well as on the nominal circuit. The row inl_mismatch runs the inl bench at ten samples of slow_cold, the corner with the largest nominal INL, in CI. `make mismatch` runs the model bench, which holds the inl deck, at ten samples of every corner (sweeps/model_mismatch.toml), so each sample gives the transistors' INL and the model's on the same draw.
 
-@MMTABLE@
+| `make mismatch`, 10 samples a corner (slow_cold run again on ff53920) | tt | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| Offset Iz(0), sigma (nA) | 130 | 110 | 156 | 109 |
+| INL on transistors, inl deck, mean and sigma (% FS) | 0.244, 0.057 | 0.338, 0.049 | 0.228, 0.037 | 0.345, 0.071 |
+| INL on transistors, worst sample (% FS, at most 0.5) | 0.356 | 0.434 | 0.308 | 0.496 |
+| Model INL over 201 inputs, mean and sigma (% FS) | 0.234, 0.061 | 0.350, 0.057 | 0.212, 0.038 | 0.389, 0.085 |
+| Model INL over 201 inputs, worst sample (% FS) | 0.354 | 0.460 | 0.282 | 0.557 |
+| Model INL against the inl deck, worst sample (% FS, at most 0.1 at slow_cold) | 0.018 | 0.029 | 0.027 | 0.076 |
+| Model against the column at ±8 µA, worst sample (% FS) | 0.038 | 0.039 | 0.039 | 0.085 |
+| Operating points that fell back, inl deck and column deck | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 
-@MMTEXT@
+Every figure is on the extracted conveyor and DAC, and the transistors' INL is that of the inl deck run inside the model bench with the sample's seed. The slow_cold inl figures equal those of the inl_mismatch row in the signoff run, sample for sample, which shows that the two draw alike. In the first run of the sweep, on e7645bc, the column deck of slow_cold sample 8 fell back to the transient ramp and the model missed the column by 6.84 % FS there (doc/design_failures.md). The column deck then got the comparator's start hint, and the slow_cold samples were run again with it (`signoff sim sweeps/model_mismatch.toml model --corner slow_cold --samples 10`, the bench that `make mismatch` runs, on ff53920). The other three corners come from the first run, where no deck fell back.
+
+Each sample's block runs carry its mismatch, so the DC transfer holds the random N/P difference of the mirrors. Class AB hands positive inputs to one mirror and negative inputs to the other, so that difference bends the transfer at zero. The trim removes only the offset, so the bend stays.
+
+At slow_cold the ten samples give a mean of 0.345 and a sigma of 0.071 % FS, so three sigma reaches 0.56 % FS. Taken as Gaussian, about 1.5 % of the columns of an array would exceed 0.5 % FS of INL at ss, 0 C and 3.0 V, about 5 in 10,000 at slow_hot, about 4 in a million at tt, and none in practice at fast_cold. A sigma from ten samples is uncertain by about a fifth, and that share moves by several times with it. The extra margin was sought through the budget's trade, but not found. Larger mirrors or mirrors with less gm/Id lower the bend, and they add lag that changes with amplitude. Three such sizings raised the nominal INL at slow_cold by 0.05 to 0.14 % FS on the schematic conveyor (doc/design_failures.md). The worst sample of the transistors, 0.496 % FS, passes inl_mismatch by 0.004 % FS.
+
+The model over-reads the transistors at slow_cold by 0.01 to 0.08 % FS in every sample, so its 201-point INL crosses 0.5 % FS in one sample (0.557 % FS in sample 4, where the transistors read 0.496 % FS), and the run's own row on it (model_inl_mismatch) fails there. That failure is listed here and is not hidden. Its agreement with the transistors' INL stays within 0.1 % FS in every sample (model_inl_agreement_mismatch).
 
 ## Trim logic
 
@@ -291,7 +306,8 @@ We took 40 µm² and IQ = 1.5·IB: the lag INL stays near 0.06 % FS at tt and wi
 ## Known limits of this cut
 
 - The untrimmed offset sigma is above the stretch row's 100 nA (105 to 146 nA over the three corners with samples), because IQ was raised to 1.5·IB to hold the amplitude-dependent lag within 0.1 % FS. The trim absorbs it: the DAC spans 5.3 to 6.9 sigma over those corners (see Trim coverage).
-- Under mismatch the INL at slow_cold comes close to its limit. The worst of the ten samples of row inl_mismatch reads 0.496 % FS against 0.5 % FS (see INL over mismatch).
+- Under mismatch the INL at slow_cold comes close to its limit. The worst of the ten samples of row inl_mismatch reads 0.496 % FS against 0.5 % FS (see INL over mismatch). About 1.5 % of the columns of an array would exceed 0.5 % FS there, taking the ten samples as Gaussian.
+- In `make mismatch` the model's INL over 201 inputs crosses 0.5 % FS in one slow_cold sample (0.557 % FS), where the transistors read 0.496 % FS. The sweep's row model_inl_mismatch fails there, and the failure is listed here.
 - The offset over temperature is a DC figure: the drift bench searches the code at DC and bounds the logic's choice by the comparator's band, and no whole-circuit run trims at one temperature and integrates at the other.
 - There is no feedback amplifier in the signal path, so there is no loop to show stable. The bias's start-up is shown by the startup bench.
 - The bias, integrator, comparator and level shifters are not drawn; their figures come from their schematics. The trim logic is placed and routed by the stock flow on its own, not joined to the analog core.

@@ -53,3 +53,4 @@ Each note gives what failed while building the first cut, its cause and the fix.
 - **A drift bench through the level shifters.** The first drift bench swept the 64 codes through the column's code shifters, whose latches flip at most codes, so 96 of its 128 DC points needed gmin stepping and a run took 6 CPU minutes, 3 hours of CPU for 30 samples. Fix: the bench drives the DAC's code lines at the shifters' output levels and holds Z at VREF, as the dc bench does, with bias, conveyor and DAC placed as in rubec_top so that the draws match. A run takes 16 s and gave the same offset at tt (5.8945 nA both ways).
 - **Mirror sizing traded INL for drift.** With the DAC fed from the loop current, one trim drifted by up to 51.9 nA from 0 to 85 C at ff, 3.6 V (ten samples, extracted). Lowering the raw offset through the mirrors was tried three times, on the schematic conveyor (ten samples at fast_cold for the drift, the inl bench at slow_cold): the mirrors at half their W/L and the same 40 um2 (drift 47.7 nA against 59.3 nA for the unchanged schematic, INL 0.406 against 0.337 % FS); at 1.5 times the area and the same W/L (36.6 nA, INL 0.382 % FS, and one of ten samples at 0.547 % FS); and both (42.1 nA, INL 0.481 % FS). Each bigger or slower mirror gate adds lag that changes with amplitude, which is INL. Cause of the drift itself: the raw offset is IQ times the mirrors' gm/Id times their Vth mismatch, and from 0 to 85 C IQ rises with the loop current by 20 % while gm/Id falls by about as much, so the offset moves by 1 to 4 %; the DAC step, a copy of the loop current, rose by 13 to 15 %. Fix: the mirrors are kept, and the bias feeds the DAC through a degenerated mirror whose ratio is rhigh over rppd, so the DAC step falls by 5 % from 0 to 85 C, close to the offset (see the datasheet). The worst of ten samples at each of tt, ss 3.0 V and ff 3.6 V went to 22.8, 20.0 and 20.4 nA with an exact comparator, and to 28.2, 35.9 and 29.0 nA over every code that a comparator within 22 mV of its reference could leave (extracted conveyor and DAC, schematic bias, signoff run on e7645bc).
 - **Sign-off at the edge of its 30 minutes with the new rows.** `.ci/run` on 5d0100c took 1768 s on 8 cores, 1225 s of it the spec check and 492 s the three faults of signoff/rubec.toml. Cause: the model bench then ran the inl deck too, and the planted mirror-width fault reruns the model's row at every corner, so each of those runs took about six minutes. Fix: the inl run moved into a bench of its own (model_and_inl, the model bench with `--inl`), which only the model_inl_agreement row reads, and the top bench's trim phase went from trtol 7 to 20 (every code held, offsets within 0.08 nA at the four corners). The next run, on e7645bc, took 1477 s (spec 1125 s, faults 303 s).
+- **The model's column deck started from the ramp in one sample.** In `make mismatch` on e7645bc the model missed the column by 6.84 % FS at slow_cold sample 8, where every other sample agreed within 0.04 % FS. Cause: the column deck of the model bench holds the comparator too, and its operating point fell back to ngspice's transient ramp as the inl bench's had, so the DAC was still waking through the windows and the offset read 37.5 nA. Fix: the column deck gets the same start hint and the model bench prints column_op_fallback, which a row of signoff/rubec.toml (model_start) and one of the mismatch sweep hold at zero. The slow_cold samples were run again (see the datasheet).
