@@ -2,7 +2,6 @@
 
 import argparse
 import dataclasses
-import re
 import sys
 from pathlib import Path
 
@@ -20,7 +19,7 @@ from rubec.budget import Design, budget  # noqa: E402
 from rubec.inl_post import FULL_SCALE, RESET_GATE, end_of_window  # noqa: E402
 from rubec.model_bench import STEP_AMPLITUDES, STEP_START  # noqa: E402
 from rubec.noise_post import SPECTRUM, read_capacitance, running_noise  # noqa: E402
-from rubec.traces import TraceError, read_table  # noqa: E402
+from rubec.traces import TraceError, read_figure, read_table  # noqa: E402
 from rubec.windows import WINDOW, Schedule  # noqa: E402
 
 PLOTS = ROOT / "doc" / "plots"
@@ -72,20 +71,6 @@ def read_pairs(path, names):
     table = {"time": scale}
     table.update({name: data[:, 2 * index + 1] for index, name in enumerate(names)})
     return table
-
-
-def read_figure(path, name):
-    """A figure that a deck or script printed as `name = number`, exactly once."""
-    path = Path(path)
-    if not path.is_file():
-        raise TraceError(f"{path}: no such file")
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", path.read_text())
-    if len(found) != 1:
-        raise TraceError(f"{path}: {name} printed {len(found)} times, not once")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise TraceError(f"{path}: {name} = {found[0]!r} is not a number") from None
 
 
 def trim_code(table):

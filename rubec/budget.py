@@ -158,10 +158,14 @@ def class_ab_split(ix, iq, beta_n, beta_p, thermal_voltage=0.02585):
     return i_n + ix, i_n
 
 
+def end_point_residuals(x, y):
+    """Distance of each y from the straight line through its end points."""
+    return y - (y[0] + (y[-1] - y[0]) * (x - x[0]) / (x[-1] - x[0]))
+
+
 def end_point_deviation(x, y):
     """Largest distance of y from the straight line through its end points."""
-    line = y[0] + (y[-1] - y[0]) * (x - x[0]) / (x[-1] - x[0])
-    return float(np.max(np.abs(y - line)))
+    return float(np.max(np.abs(end_point_residuals(x, y))))
 
 
 # the budget

@@ -1,14 +1,11 @@
 """The drift bench's DC code search against the logic's trim, sample by sample, from two signoff runs."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 from .drift_post import search, sweep
-from .traces import TraceError
-
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I | re.M)
+from .traces import TraceError, read_figure
 
 
 class RunError(ValueError):
@@ -16,21 +13,11 @@ class RunError(ValueError):
 
 
 def figures(path, names):
-    """The named 'name = value' lines of a bench's log, as floats."""
-    path = Path(path)
-    if not path.is_file():
-        raise RunError(f"{path}: no such log")
-    found = {}
-    for name, value in FIGURE.findall(path.read_text(errors="replace")):
-        if name in names:
-            try:
-                found[name] = float(value)
-            except ValueError:
-                raise RunError(f"{path}: {name} = {value} is not a number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise RunError(f"{path}: no {', '.join(missing)}")
-    return found
+    """The named figures that a bench printed once each as `name = number`."""
+    try:
+        return {name: read_figure(path, name) for name in names}
+    except TraceError as error:
+        raise RunError(str(error)) from None
 
 
 def compare(top_folder, drift_folder, corner, samples):

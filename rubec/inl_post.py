@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .budget import end_point_deviation
 from .spicelog import operating_point_fallback
 from .traces import TraceError, crossing, read_table, sample
 from .windows import WINDOW, Schedule
@@ -41,8 +42,7 @@ def inl_percent(inputs, outputs):
         raise TraceError("INL needs three or more inputs, each with an output")
     order = np.argsort(inputs)
     inputs, outputs = inputs[order], outputs[order]
-    line = outputs[0] + (outputs[-1] - outputs[0]) * (inputs - inputs[0]) / (inputs[-1] - inputs[0])
-    return float(np.max(np.abs(outputs - line)) / FULL_SCALE * 100.0)
+    return end_point_deviation(inputs, outputs) / FULL_SCALE * 100.0
 
 
 def main():

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from .budget import end_point_deviation
+from .budget import end_point_deviation, end_point_residuals
 from .noise_post import window_noise
 
 FULL_SCALE = 0.8          # V, the end-of-window output at 10 uA
@@ -220,8 +220,7 @@ def deviation(inputs, outputs):
         raise ModelError("an end-point line needs three or more inputs, each with an output")
     if not np.all(np.diff(inputs) > 0):
         raise ModelError("the inputs must rise")
-    line = outputs[0] + (outputs[-1] - outputs[0]) * (inputs - inputs[0]) / (inputs[-1] - inputs[0])
-    return outputs - line
+    return end_point_residuals(inputs, outputs)
 
 
 def curve_distance_pct(inputs, predicted, simulated):

@@ -1,6 +1,7 @@
 """Reading ngspice wrdata tables written with wr_singlescale and wr_vecnames."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -51,3 +52,17 @@ def crossing(scale, values, level, after, falling=True):
         raise TraceError(f"no {'falling' if falling else 'rising'} crossing of {level:g} after {after:g}")
     k = edges[0]
     return float(scale[k] + (level - values[k]) * (scale[k + 1] - scale[k]) / (values[k + 1] - values[k]))
+
+
+def read_figure(path, name):
+    """A figure that a deck or script printed as `name = number`, exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise TraceError(f"{path}: no such file")
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", path.read_text())
+    if len(found) != 1:
+        raise TraceError(f"{path}: {name} printed {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise TraceError(f"{path}: {name} = {found[0]!r} is not a number") from None
