@@ -1,9 +1,10 @@
-// Start-up offset trim for the RUBEC column, a 6-bit SAR over the DAC code.
-// A rising start while idle runs six steps of five clock cycles, MSB first:
-// reset the integrator with the trial bit set, integrate for two cycles,
-// strobe the comparator, then keep the bit if cmp is high. Outside a trim the
-// integrator reset is the inverse of win through gates alone, because a
-// 100 ns window is shorter than a clock period.
+// Start-up offset trim for the RUBEC column, a 6-bit SAR over the DAC code, and
+// the integrator's reset and hold switches. A rising start while idle runs six
+// steps of five clock cycles, MSB first: reset the integrator with the trial bit
+// set, integrate for two cycles, strobe the comparator, then keep the bit if cmp
+// is high. Outside a trim win high integrates, and with win low clr chooses
+// between a reset and a hold that keeps VOUT for the ADC. That decode is gates
+// alone, because a 100 ns window is shorter than a clock period.
 
 `timescale 1ns / 1ps
 
@@ -12,9 +13,11 @@ module rubec_trim (
     input  logic       rst_n,
     input  logic       start,
     input  logic       win,
+    input  logic       clr,
     input  logic       cmp,
     output logic [5:0] code,
     output logic       int_rst,
+    output logic       int_hold,
     output logic       cmp_clk,
     output logic       busy,
     output logic       done
@@ -96,8 +99,10 @@ module rubec_trim (
         end
     end
 
-    // Held high in reset whatever win does. In normal mode the window reaches
-    // the reset switch without a clock edge.
-    assign int_rst = !rst_n || (busy ? !integrating : !win);
+    // integrator switches
+    // Reset overrides every other input. int_hold stays low through a trim, so
+    // each step only resets and integrates.
+    assign int_rst  = !rst_n || (busy ? !integrating : !win && clr);
+    assign int_hold = rst_n && !busy && !win && !clr;
 
 endmodule
