@@ -10,27 +10,30 @@ module rubec_trim_reset_tb;
     logic rst_n = 1'bx;
     logic start = 1'bx;
     logic win = 1'bx;
+    logic clr = 1'bx;
     logic cmp = 1'bx;
 
     logic [5:0] code;
-    logic int_rst, cmp_clk, busy, done;
+    logic int_rst, int_hold, cmp_clk, busy, done;
 
     rubec_trim dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .start   (start),
-        .win     (win),
-        .cmp     (cmp),
-        .code    (code),
-        .int_rst (int_rst),
-        .cmp_clk (cmp_clk),
-        .busy    (busy),
-        .done    (done)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (start),
+        .win      (win),
+        .clr      (clr),
+        .cmp      (cmp),
+        .code     (code),
+        .int_rst  (int_rst),
+        .int_hold (int_hold),
+        .cmp_clk  (cmp_clk),
+        .busy     (busy),
+        .done     (done)
     );
 
     integer seed = 3;
     bit counting = 1'b0;
-    bit seen [0:9];
+    bit seen [0:10];
     string phase = "power-up";
 
     function automatic string bit_name(input int index);
@@ -39,22 +42,23 @@ module rubec_trim_reset_tb;
             7:       return "cmp_clk";
             8:       return "busy";
             9:       return "done";
+            10:      return "int_hold";
             default: return $sformatf("code[%0d]", index);
         endcase
     endfunction
 
     // each output bit is reported once, when it is first seen unknown
     task automatic sample;
-        logic [9:0] outputs = {done, busy, cmp_clk, int_rst, code};
+        logic [10:0] outputs = {int_hold, done, busy, cmp_clk, int_rst, code};
         if (counting)
-            for (int i = 0; i < 10; i++)
+            for (int i = 0; i < 11; i++)
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1 && !seen[i]) begin
                     seen[i] = 1'b1;
                     $display("UNKNOWN %s is %b at %0.3f ns, %s", bit_name(i), outputs[i], $realtime, phase);
                 end
     endtask
 
-    always @(code or int_rst or cmp_clk or busy or done) sample();
+    always @(code or int_rst or int_hold or cmp_clk or busy or done) sample();
 
     always begin
         #10;
@@ -76,6 +80,7 @@ module rubec_trim_reset_tb;
             if (with_clock) clk = draw_level();
             start = draw_level();
             win = draw_level();
+            clr = draw_level();
             cmp = draw_level();
         end
     endtask
@@ -109,15 +114,22 @@ module rubec_trim_reset_tb;
             toggle_inputs(10 * PERIOD, 1'b0);
         join
 
-        // released with the clock, start and win known and cmp unknown
+        // released into hold with the clock, start, win and clr known and cmp unknown
         phase = "after rst_n rose, cmp x";
         clk = 1'b0;
         start = 1'b0;
         win = 1'b0;
+        clr = 1'b0;
         cmp = 1'bx;
         #(PERIOD / 4);
         rst_n = 1'b1;
         clock_cycles(8);
+        win = 1'b1;
+        clock_cycles(3);
+        win = 1'b0;
+        clock_cycles(3);
+        clr = 1'b1;
+        clock_cycles(3);
         win = 1'b1;
         clock_cycles(3);
         win = 1'b0;
@@ -134,6 +146,7 @@ module rubec_trim_reset_tb;
         clk = 1'bx;
         start = 1'bx;
         win = 1'bx;
+        clr = 1'bx;
         cmp = 1'bx;
         rst_n = 1'b0;
         #0.001;
@@ -144,7 +157,7 @@ module rubec_trim_reset_tb;
         phase = "rst_n held again, inputs moving between x, 0 and 1";
         toggle_inputs(20 * PERIOD, 1'b1);
 
-        for (int i = 0; i < 10; i++) if (seen[i]) unknown_bits++;
+        for (int i = 0; i < 11; i++) if (seen[i]) unknown_bits++;
         $display("reset_x = %0d", unknown_bits);
         $finish;
     end

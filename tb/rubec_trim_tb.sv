@@ -20,29 +20,34 @@ module rubec_trim_tb;
     integer zero_code;
     integer seed = 1;
     integer win_seed = 7;
+    integer clr_seed = 11;
 
     logic clk = 1'b0;
     logic clock_on = 1'b1;
     logic rst_n = 1'b0;
     logic start = 1'b0;
     logic win = 1'b0;
+    logic clr = 1'b1;
     logic cmp = 1'b0;
     logic win_toggling = 1'b0;
+    logic clr_toggling = 1'b0;
 
     logic [5:0] code;
-    logic int_rst, cmp_clk, busy, done;
+    logic int_rst, int_hold, cmp_clk, busy, done;
 
     rubec_trim dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .start   (start),
-        .win     (win),
-        .cmp     (cmp),
-        .code    (code),
-        .int_rst (int_rst),
-        .cmp_clk (cmp_clk),
-        .busy    (busy),
-        .done    (done)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (start),
+        .win      (win),
+        .clr      (clr),
+        .cmp      (cmp),
+        .code     (code),
+        .int_rst  (int_rst),
+        .int_hold (int_hold),
+        .cmp_clk  (cmp_clk),
+        .busy     (busy),
+        .done     (done)
     );
 
     integer checks = 0;
@@ -54,6 +59,11 @@ module rubec_trim_tb;
     always begin
         #($dist_uniform(win_seed, 20, 400));
         if (win_toggling) win = !win;
+    end
+
+    always begin
+        #($dist_uniform(clr_seed, 20, 400));
+        if (clr_toggling) clr = !clr;
     end
 
     initial begin
@@ -77,7 +87,7 @@ module rubec_trim_tb;
 
     // edge records
 
-    real reset_falls[$], reset_rises[$], strobe_rises[$], strobe_falls[$];
+    real reset_falls[$], reset_rises[$], hold_falls[$], hold_rises[$], strobe_rises[$], strobe_falls[$];
     real busy_rises[$], busy_falls[$], done_rises[$], clock_edges[$];
     bit watching = 1'b0;
     bit unknown_seen = 1'b0;
@@ -85,6 +95,10 @@ module rubec_trim_tb;
     always @(int_rst)
         if (int_rst === 1'b0) reset_falls.push_back($realtime);
         else if (int_rst === 1'b1) reset_rises.push_back($realtime);
+
+    always @(int_hold)
+        if (int_hold === 1'b0) hold_falls.push_back($realtime);
+        else if (int_hold === 1'b1) hold_rises.push_back($realtime);
 
     always @(cmp_clk)
         if (cmp_clk === 1'b1) strobe_rises.push_back($realtime);
@@ -99,15 +113,17 @@ module rubec_trim_tb;
     always @(clk) clock_edges.push_back($realtime);
 
     // Icarus 13 gives $isunknown of a concatenation as 1 for known bits, so we reduce with XOR instead.
-    always @(code or int_rst or cmp_clk or busy or done)
-        if (watching && (^{code, int_rst, cmp_clk, busy, done}) === 1'bx) unknown_seen = 1'b1;
+    always @(code or int_rst or int_hold or cmp_clk or busy or done)
+        if (watching && (^{code, int_rst, int_hold, cmp_clk, busy, done}) === 1'bx) unknown_seen = 1'b1;
 
-    typedef enum {RESET_FALL, RESET_RISE, STROBE_RISE, STROBE_FALL, BUSY_RISE, BUSY_FALL, DONE_RISE, CLOCK_EDGE} edge_kind;
+    typedef enum {RESET_FALL, RESET_RISE, HOLD_FALL, HOLD_RISE, STROBE_RISE, STROBE_FALL, BUSY_RISE, BUSY_FALL, DONE_RISE, CLOCK_EDGE} edge_kind;
 
     function automatic int edge_count(input edge_kind kind);
         case (kind)
             RESET_FALL:  return reset_falls.size();
             RESET_RISE:  return reset_rises.size();
+            HOLD_FALL:   return hold_falls.size();
+            HOLD_RISE:   return hold_rises.size();
             STROBE_RISE: return strobe_rises.size();
             STROBE_FALL: return strobe_falls.size();
             BUSY_RISE:   return busy_rises.size();
@@ -121,6 +137,8 @@ module rubec_trim_tb;
         case (kind)
             RESET_FALL:  return reset_falls[index];
             RESET_RISE:  return reset_rises[index];
+            HOLD_FALL:   return hold_falls[index];
+            HOLD_RISE:   return hold_rises[index];
             STROBE_RISE: return strobe_rises[index];
             STROBE_FALL: return strobe_falls[index];
             BUSY_RISE:   return busy_rises[index];
@@ -162,13 +180,15 @@ module rubec_trim_tb;
     endfunction
 
     // behavioural column
-    // VOUT - VREF integrates -net / C while int_rst is low and returns to zero while it is high.
+    // VOUT - VREF integrates -net / C while int_rst and int_hold are low, stays put while
+    // int_hold is high and returns to zero while int_rst is high.
 
     real offset_current = 0.0;
     real comparator_offset = 0.0;
     real vout = 0.0;
     real last_update = 0.0;
     bit in_reset = 1'b1;
+    bit holding = 1'b0;
     int held_code = 32;
 
     function automatic real net_current(input int trim_code);
@@ -177,13 +197,14 @@ module rubec_trim_tb;
 
     task automatic advance;
         real now = $realtime * 1e-9;
-        if (!in_reset) vout = vout - net_current(held_code) * (now - last_update) / c_node;
+        if (!in_reset && !holding) vout = vout - net_current(held_code) * (now - last_update) / c_node;
         last_update = now;
     endtask
 
-    always @(int_rst or code) begin
+    always @(int_rst or int_hold or code) begin
         advance();
         in_reset = int_rst !== 1'b0;
+        holding = int_hold !== 1'b0;
         held_code = code;
         if (in_reset) vout = 0.0;
     end
@@ -237,9 +258,9 @@ module rubec_trim_tb;
         repeat (3) @(posedge clk);
         begin_time = $realtime;
         #1;
-        check(busy === 1'b1 && done === 1'b0 && code === 6'b100000, label,
-              $sformatf("1 ns after the trim begins busy %b, done %b, code %b, expected busy 1, done 0, code 100000",
-                        busy, done, code));
+        check(busy === 1'b1 && done === 1'b0 && code === 6'b100000 && int_hold === 1'b0, label,
+              $sformatf("1 ns after the trim begins busy %b, done %b, code %b, int_hold %b, expected busy 1, done 0, code 100000, int_hold 0",
+                        busy, done, code, int_hold));
         check(count_inside(BUSY_RISE, start_time, $realtime) == 1 && at(nth_inside(BUSY_RISE, start_time, $realtime, 0), begin_time), label,
               $sformatf("busy rose at%s us after the third rising clock edge after start, expected exactly at it",
                         list_us(BUSY_RISE, begin_time, start_time, $realtime)));
@@ -291,6 +312,9 @@ module rubec_trim_tb;
               $sformatf("done rose at%s and busy fell at%s us into the trim, expected both at 30",
                         list_us(DONE_RISE, begin_time, begin_time, end_time + 1), list_us(BUSY_FALL, begin_time, begin_time, end_time + 1)));
         check_steps(label, begin_time);
+        check(count_inside(HOLD_RISE, begin_time, end_time) == 0, label,
+              $sformatf("int_hold rose at%s us into the trim with clr %b, expected it low throughout",
+                        list_us(HOLD_RISE, begin_time, begin_time, end_time), clr));
         check(!unknown_seen, label, "an output was x or z during the trim");
         if (code === expected[5:0]) reached[expected] = 1'b1;
     endtask
@@ -374,31 +398,47 @@ module rubec_trim_tb;
         check(code === 6'b100000, label, $sformatf("code %b in reset, expected 100000", code));
         check(busy === 1'b0 && done === 1'b0, label, $sformatf("busy %b and done %b in reset, expected both 0", busy, done));
         check(cmp_clk === 1'b0, label, $sformatf("cmp_clk %b in reset, expected 0", cmp_clk));
-        check(int_rst === 1'b1, label, $sformatf("int_rst %b in reset with win %b, expected 1", int_rst, win));
+        check(int_rst === 1'b1 && int_hold === 1'b0, label,
+              $sformatf("int_rst %b and int_hold %b in reset with win %b and clr %b, expected 1 and 0", int_rst, int_hold, win, clr));
     endtask
 
-    task automatic assert_reset(input string label);
+    // Released with win low, so int_rst and int_hold take clr's decode as rst_n rises.
+    task automatic assert_reset(input string label, input logic release_clr);
         real reset_time = $realtime;
+        real release_time;
 
         rst_n = 1'b0;
         #0.001;
         check(count_inside(CLOCK_EDGE, reset_time - 1, $realtime + 1) == 0, label, "bench placed the reset on a clock edge");
         check_reset_state({label, ", 1 ps after rst_n fell"});
 
-        // held over clock edges, with win moving
+        // held over clock edges, with win and clr moving
         win_toggling = 1'b1;
+        clr_toggling = 1'b1;
         #(2.3 * PERIOD);
-        check_reset_state({label, ", 2.3 us later with win toggling"});
-        check(count_inside(RESET_FALL, reset_time, $realtime) == 0 && count_inside(STROBE_RISE, reset_time, $realtime) == 0, label,
-              $sformatf("while rst_n was held int_rst fell at%s and cmp_clk rose at%s us",
-                        list_us(RESET_FALL, reset_time, reset_time, $realtime), list_us(STROBE_RISE, reset_time, reset_time, $realtime)));
+        check_reset_state({label, ", 2.3 us later with win and clr toggling"});
+        check(count_inside(RESET_FALL, reset_time, $realtime) == 0 && count_inside(HOLD_RISE, reset_time, $realtime) == 0
+              && count_inside(STROBE_RISE, reset_time, $realtime) == 0, label,
+              $sformatf("while rst_n was held int_rst fell at%s, int_hold rose at%s and cmp_clk rose at%s us",
+                        list_us(RESET_FALL, reset_time, reset_time, $realtime), list_us(HOLD_RISE, reset_time, reset_time, $realtime),
+                        list_us(STROBE_RISE, reset_time, reset_time, $realtime)));
         win_toggling = 1'b0;
+        clr_toggling = 1'b0;
         win = 1'b0;
+        clr = release_clr;
+        #1;
+        release_time = $realtime;
         rst_n = 1'b1;
+        #1;
+        check(int_rst === release_clr && int_hold === !release_clr
+              && moved_at(RESET_RISE, RESET_FALL, 1'b1, release_clr, release_time)
+              && moved_at(HOLD_RISE, HOLD_FALL, 1'b0, !release_clr, release_time), label,
+              $sformatf("1 ns after rst_n rose with win 0 and clr %b, int_rst %b and int_hold %b, expected %b and %b from the release on",
+                        release_clr, int_rst, int_hold, release_clr, !release_clr));
     endtask
 
-    task automatic reset_during_trim(input real reset_at, input int target);
-        string label = $sformatf("rst_n asserted %0.1f us into a trim", reset_at / 1000.0);
+    task automatic reset_during_trim(input real reset_at, input int target, input logic release_clr);
+        string label = $sformatf("rst_n asserted %0.1f us into a trim with clr %b", reset_at / 1000.0, clr);
         real begin_time;
 
         draw_comparator_offset();
@@ -408,7 +448,7 @@ module rubec_trim_tb;
         start = 1'b0;
 
         #(begin_time + reset_at - $realtime);
-        assert_reset(label);
+        assert_reset(label, release_clr);
         check_stays_idle(label, begin_time);
         check(code === 6'b100000 && done === 1'b0, label,
               $sformatf("after rst_n rose code %b and done %b, expected 100000 and 0", code, done));
@@ -416,20 +456,31 @@ module rubec_trim_tb;
 
     // normal mode
 
+    // With clr high the window is a low pulse on int_rst, and with clr low one on int_hold.
     task automatic window_pulse(input string label, input real width, input int clock_edges_inside);
         real rise_time = $realtime;
         logic [5:0] code_before = code;
         logic done_before = done;
+        edge_kind fall = edge_kind'(clr ? RESET_FALL : HOLD_FALL);
+        edge_kind rise = edge_kind'(clr ? RESET_RISE : HOLD_RISE);
+        edge_kind other_fall = edge_kind'(clr ? HOLD_FALL : RESET_FALL);
+        edge_kind other_rise = edge_kind'(clr ? HOLD_RISE : RESET_RISE);
+        string pulsed = clr ? "int_rst" : "int_hold";
+        string other = clr ? "int_hold" : "int_rst";
 
         win = 1'b1;
         #(width);
         win = 1'b0;
         #1;
-        check(count_inside(RESET_FALL, rise_time - 1, $realtime) == 1 && at(nth_inside(RESET_FALL, rise_time - 1, $realtime, 0), rise_time), label,
-              $sformatf("int_rst fell at%s us after win rose, expected exactly as it rose", list_us(RESET_FALL, rise_time, rise_time - 1, $realtime)));
-        check(count_inside(RESET_RISE, rise_time - 1, $realtime) == 1 && at(nth_inside(RESET_RISE, rise_time - 1, $realtime, 0), rise_time + width), label,
-              $sformatf("int_rst rose at%s us after win rose, expected a low pulse of exactly %0.0f ns",
-                        list_us(RESET_RISE, rise_time, rise_time - 1, $realtime), width));
+        check(count_inside(fall, rise_time - 1, $realtime) == 1 && at(nth_inside(fall, rise_time - 1, $realtime, 0), rise_time), label,
+              $sformatf("%s fell at%s us after win rose, expected exactly as it rose", pulsed, list_us(fall, rise_time, rise_time - 1, $realtime)));
+        check(count_inside(rise, rise_time - 1, $realtime) == 1 && at(nth_inside(rise, rise_time - 1, $realtime, 0), rise_time + width), label,
+              $sformatf("%s rose at%s us after win rose, expected a low pulse of exactly %0.0f ns",
+                        pulsed, list_us(rise, rise_time, rise_time - 1, $realtime), width));
+        check(count_inside(other_fall, rise_time - 1, $realtime) == 0 && count_inside(other_rise, rise_time - 1, $realtime) == 0
+              && (clr ? int_hold : int_rst) === 1'b0, label,
+              $sformatf("%s rose at%s and fell at%s us after win rose, expected it low throughout",
+                        other, list_us(other_rise, rise_time, rise_time - 1, $realtime), list_us(other_fall, rise_time, rise_time - 1, $realtime)));
         check(count_inside(STROBE_RISE, rise_time - 1, $realtime) == 0 && cmp_clk === 1'b0, label, "cmp_clk moved in normal mode");
         check(code === code_before && done === done_before && busy === 1'b0, label,
               $sformatf("code %b, done %b and busy %b after the window, expected %b, %b and 0", code, done, busy, code_before, done_before));
@@ -438,12 +489,11 @@ module rubec_trim_tb;
                         count_inside(CLOCK_EDGE, rise_time, rise_time + width), clock_edges_inside));
     endtask
 
-    task automatic normal_mode(input string label);
+    task automatic window_set(input string label);
         real stop_time;
 
         @(posedge clk);
         #200;
-        check(int_rst === 1'b1, label, $sformatf("int_rst %b with win low, expected 1", int_rst));
         window_pulse({label, ", 100 ns window inside a clock phase"}, 100.0, 0);
 
         @(posedge clk);
@@ -465,6 +515,91 @@ module rubec_trim_tb;
         window_pulse({label, ", 60 ns window with the clock stopped"}, 60.0, 0);
         check(count_inside(CLOCK_EDGE, stop_time, $realtime) == 0, label, "the clock moved while it was stopped");
         clock_on = 1'b1;
+    endtask
+
+    // one switch's edges since change_time: one exactly then if its level changed, none otherwise
+    function automatic bit moved_at(input edge_kind rise, input edge_kind fall, input logic old_level, input logic new_level,
+                                    input real change_time);
+        int rises = count_inside(rise, change_time - 1, $realtime);
+        int falls = count_inside(fall, change_time - 1, $realtime);
+        if (old_level === new_level) return rises == 0 && falls == 0;
+        if (new_level) return rises == 1 && falls == 0 && at(nth_inside(rise, change_time - 1, $realtime, 0), change_time);
+        return falls == 1 && rises == 0 && at(nth_inside(fall, change_time - 1, $realtime, 0), change_time);
+    endfunction
+
+    // Walks every edge of the (win, clr) square in both directions, 40 ns a step, from reset back
+    // to reset. Steps 1 and 2 go from reset to win high and clr low by clr first, steps 5 and 6 by
+    // win first, and steps 3 and 4 and 7 and 8 come back in both orders too.
+    task automatic decode_walk(input string label, input bit stop_clock);
+        bit toggles_win [8] = '{1'b0, 1'b1, 1'b0, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0};
+        logic [5:0] code_before;
+        logic done_before;
+        real walk_start, change_time;
+        logic rst_before, hold_before, rst_expected, hold_expected;
+
+        @(posedge clk);
+        #100;
+        if (stop_clock) begin
+            clock_on = 1'b0;
+            #(PERIOD + 100);
+        end
+        win = 1'b0;
+        clr = 1'b1;
+        #40;
+        check(int_rst === 1'b1 && int_hold === 1'b0, label, $sformatf("int_rst %b and int_hold %b with win 0 and clr 1, expected 1 and 0", int_rst, int_hold));
+        code_before = code;
+        done_before = done;
+        walk_start = $realtime;
+
+        for (int step = 0; step < 8; step++) begin
+            rst_before = int_rst;
+            hold_before = int_hold;
+            if (toggles_win[step]) win = !win;
+            else clr = !clr;
+            change_time = $realtime;
+            rst_expected = !win && clr;
+            hold_expected = !win && !clr;
+            #1;
+            check(int_rst === rst_expected && int_hold === hold_expected, $sformatf("%s, step %0d", label, step + 1),
+                  $sformatf("int_rst %b and int_hold %b with win %b and clr %b, expected %b and %b",
+                            int_rst, int_hold, win, clr, rst_expected, hold_expected));
+            check(moved_at(RESET_RISE, RESET_FALL, rst_before, rst_expected, change_time)
+                  && moved_at(HOLD_RISE, HOLD_FALL, hold_before, hold_expected, change_time), $sformatf("%s, step %0d", label, step + 1),
+                  $sformatf("%s changed, int_rst went from %b with edges at%s%s and int_hold from %b with edges at%s%s us, expected each to follow at once",
+                            toggles_win[step] ? "win" : "clr", rst_before,
+                            list_us(RESET_RISE, change_time, change_time - 1, $realtime), list_us(RESET_FALL, change_time, change_time - 1, $realtime),
+                            hold_before,
+                            list_us(HOLD_RISE, change_time, change_time - 1, $realtime), list_us(HOLD_FALL, change_time, change_time - 1, $realtime)));
+            #39;
+        end
+
+        check(count_inside(CLOCK_EDGE, walk_start - 1, $realtime) == 0, label,
+              $sformatf("bench placed %0d clock edges inside the walk, meant none", count_inside(CLOCK_EDGE, walk_start - 1, $realtime)));
+        check(count_inside(STROBE_RISE, walk_start - 1, $realtime) == 0 && cmp_clk === 1'b0, label, "cmp_clk moved in normal mode");
+        check(code === code_before && done === done_before && busy === 1'b0, label,
+              $sformatf("code %b, done %b and busy %b after the walk, expected %b, %b and 0", code, done, busy, code_before, done_before));
+        clock_on = 1'b1;
+    endtask
+
+    task automatic normal_mode(input string label);
+        clr = 1'b1;
+        @(posedge clk);
+        #200;
+        check(int_rst === 1'b1 && int_hold === 1'b0, label,
+              $sformatf("int_rst %b and int_hold %b with win low and clr high, expected 1 and 0", int_rst, int_hold));
+        window_set({label, ", clr high"});
+
+        decode_walk({label, ", decode walk between clock edges"}, 1'b0);
+        decode_walk({label, ", decode walk with the clock stopped"}, 1'b1);
+
+        @(posedge clk);
+        #200;
+        clr = 1'b0;
+        #1;
+        check(int_rst === 1'b0 && int_hold === 1'b1, label,
+              $sformatf("int_rst %b and int_hold %b with win low and clr low, expected 0 and 1", int_rst, int_hold));
+        window_set({label, ", clr low"});
+        clr = 1'b1;
     endtask
 
     // sequence
@@ -492,53 +627,77 @@ module rubec_trim_tb;
         normal_mode("after reset");
 
         // every code, from a point in the lower and in the upper part of its step
+        // The second pass runs with clr low, so each trim begins and ends in hold.
         for (int pass = 0; pass < 2; pass++)
-            for (target = 0; target < 64; target++)
-                run_targeted("trim", target, (pass == 0 ? 0.15 : 0.55) + 0.3 * $dist_uniform(seed, 0, 1000) / 1000.0, 0);
+            for (target = 0; target < 64; target++) begin
+                clr = pass == 0;
+                run_targeted($sformatf("trim, clr %b", clr), target, (pass == 0 ? 0.15 : 0.55) + 0.3 * $dist_uniform(seed, 0, 1000) / 1000.0, 0);
+            end
 
         // Beyond the DAC's range a positive offset keeps VOUT below the trip point at every code, so
         // the search ends at 0, and a negative one ends at 63.
         for (int i = 0; i < 6; i++) begin
             current = (i < 3 ? 1.0 : -1.0) * (i % 3 == 0 ? 0.9e-6 : i % 3 == 1 ? 2.0e-6 : 10.0e-6);
             draw_comparator_offset();
-            label = $sformatf("offset %0.1f uA beyond the DAC's range", current * 1e6);
+            clr = i % 2;
+            label = $sformatf("offset %0.1f uA beyond the DAC's range, clr %b", current * 1e6, clr);
             check(expected_code(current, comparator_offset) == (i < 3 ? 0 : 63), label, "bench reference answer disagrees with the fixed one");
             run_trim(label, current, i < 3 ? 0 : 63, 0);
         end
 
         normal_mode("after a trim");
 
-        // win toggling throughout the trim
+        // win toggling throughout the trim, with clr high and then with clr toggling as well
+        clr = 1'b1;
         for (int i = 0; i < 4; i++) begin
             win_toggling = 1'b1;
             run_targeted("win toggling", i == 0 ? 3 : i == 1 ? 31 : i == 2 ? 32 : 58, 0.5, 0);
             win_toggling = 1'b0;
             win = 1'b0;
         end
+        for (int i = 0; i < 4; i++) begin
+            win_toggling = 1'b1;
+            clr_toggling = 1'b1;
+            run_targeted("win and clr toggling", i == 0 ? 5 : i == 1 ? 30 : i == 2 ? 33 : 60, 0.5, 0);
+            win_toggling = 1'b0;
+            clr_toggling = 1'b0;
+            win = 1'b0;
+            clr = 1'b1;
+        end
 
         // a start while busy, in every cycle of the trim
-        for (int cycle = 0; cycle < 30; cycle++)
-            run_targeted($sformatf("start again %0.1f us into the trim", cycle + 0.4), (7 * cycle + 3) % 64, 0.5, (cycle + 0.4) * PERIOD);
+        for (int cycle = 0; cycle < 30; cycle++) begin
+            clr = cycle % 2;
+            run_targeted($sformatf("start again %0.1f us into the trim, clr %b", cycle + 0.4, clr), (7 * cycle + 3) % 64, 0.5,
+                         (cycle + 0.4) * PERIOD);
+        end
 
         // start held high through the trim and after it
         hold_start = 1'b1;
         run_targeted("start held high", 27, 0.5, 0);
         hold_start = 1'b0;
 
+        clr = 1'b1;
         back_to_back(9, 54);
+        clr = 1'b0;
         back_to_back(54, 9);
 
-        // reset in each kind of cycle, then a trim after it
-        reset_during_trim(700.0, 13);
-        reset_during_trim(6700.0, 13);
-        reset_during_trim(13700.0, 44);
-        reset_during_trim(19700.0, 44);
-        reset_during_trim(27200.0, 21);
+        // reset in each kind of cycle, released into reset or hold, then a trim after it
+        clr = 1'b1;
+        reset_during_trim(700.0, 13, 1'b1);
+        clr = 1'b0;
+        reset_during_trim(6700.0, 13, 1'b0);
+        clr = 1'b1;
+        reset_during_trim(13700.0, 44, 1'b0);
+        clr = 1'b0;
+        reset_during_trim(19700.0, 44, 1'b1);
+        clr = 1'b1;
+        reset_during_trim(27200.0, 21, 1'b1);
         run_targeted("trim after a reset", 50, 0.5, 0);
 
         @(posedge clk);
         #300;
-        assert_reset("rst_n asserted after done");
+        assert_reset("rst_n asserted after done", 1'b0);
         normal_mode("after a reset that followed a trim");
 
         for (int value = 0; value < 64; value++)
