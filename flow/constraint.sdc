@@ -16,8 +16,9 @@ set_timing_derate -late 1.05
 
 # port budgets
 # Delays count from the mean clock arrival at the registers once the tree is
-# built (before it, from the clock). win and rst_n reach int_rst through gates
-# alone, so that path gets what the two budgets leave of the period.
+# built (before it, from the clock). win, clr and rst_n reach int_rst and
+# int_hold through gates alone, so those paths get what the two budgets leave
+# of the period.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set io_delay [expr {$clk_period * $io_fraction}]
