@@ -102,6 +102,34 @@ def test_window_that_the_logic_does_not_make_is_caught(tmp_path):
     assert values["failures"] > 0
 
 
+HOLD_LINE = "assign int_hold = rst_n && !busy && !win && !clr;"
+
+
+def project_with_hold(tmp_path, hold_line):
+    """The project's RTL and both benches, with int_hold decoded by hold_line."""
+    project = project_copy(tmp_path / "project", benches=[(ROOT / BENCH[1], "rubec_trim_tb.sv"),
+                                                          (ROOT / RESET_TEST[1], "rubec_trim_reset_tb.sv")])
+    trim = project / "rtl" / "rubec_trim.sv"
+    text = trim.read_text()
+    assert text.count(HOLD_LINE) == 1, "the int_hold decode is no longer one line in rtl/rubec_trim.sv"
+    trim.write_text(text.replace(HOLD_LINE, hold_line))
+    (tmp_path / "work").mkdir()
+    return project, tmp_path / "work"
+
+
+def test_hold_raised_during_a_trim_is_caught(tmp_path):
+    project, work = project_with_hold(tmp_path, "assign int_hold = rst_n && !win && !clr;")
+    values, lines = rtl_bench.run_bench(project, work, BENCH, rtl_bench.plusargs(trim_column()))
+    assert values["failures"] > 0
+    assert any("int_hold" in line for line in lines)
+
+
+def test_hold_left_to_its_inputs_in_reset_is_caught(tmp_path):
+    project, work = project_with_hold(tmp_path, "assign int_hold = !busy && !win && !clr;")
+    values, lines = rtl_bench.run_bench(project, work, RESET_TEST)
+    assert values["reset_x"] == 1 and lines[0].startswith("UNKNOWN int_hold")
+
+
 def test_rtl_that_does_not_compile_fails(tmp_path):
     project = project_copy(tmp_path / "project", CASES / "rtl_broken_trim.sv",
                            [(ROOT / BENCH[1], "rubec_trim_tb.sv"), (ROOT / RESET_TEST[1], "rubec_trim_reset_tb.sv")])
