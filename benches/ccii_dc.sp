@@ -19,7 +19,7 @@ ibl vys x dc 0
 rbl x vys 10meg
 cbl x vys 0.5p
 
-xdut vdd vss y x z ib rubec_ccii
+xdut vdd vss y x z dump ib rubec_ccii
 
 * Z held at VREF, Iz is the current into Z
 vzs z vref 0

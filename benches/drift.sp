@@ -4,7 +4,7 @@
 * Bias, conveyor and DAC come first and in the order of rubec_top, so that a mismatch
 * sample draws them alike here and in the top, inl and model decks.
 xbias vdd 0 ib1 ib2 rubec_bias
-xdut vdd 0 y x z ib1 rubec_ccii
+xdut vdd 0 y x z dump ib1 rubec_ccii
 xdac vdd 0 x ib2 d0 d1 d2 d3 d4 d5 d0b d1b d2b d3b d4b d5b rubec_dac
 
 * supplies and references

@@ -1,9 +1,9 @@
-* RUBEC inl: 21 stepped windows read from the ADC capacitor
+* RUBEC inl: 21 stepped windows held by the column and read from the ADC capacitor
 .param vdd=3.3 vddl=1.2
 
 * The column comes first, as in the top, drift and model decks, so that a mismatch
 * sample draws its devices alike in each of them.
-xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cmpclk cmpout rubec_top
+xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst inthold cmpclk cmpout rubec_top
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -24,6 +24,8 @@ cbl x vyb 0.5p
 * logic-level controls, code 32
 brst rstsrc 0 v = v(rstlevel) * {vddl}
 rrst rstsrc intrst 1k
+bhold holdsrc 0 v = v(holdlevel) * {vddl}
+rhold holdsrc inthold 1k
 vcode5 code5 0 {vddl}
 vcode0 code0 0 0
 vcode1 code1 0 0
@@ -32,7 +34,7 @@ vcode3 code3 0 0
 vcode4 code4 0 0
 vclk cmpclk 0 0
 
-* ADC load, closed from each reset to the window's end
+* ADC load, closed from each reset until the column holds
 bsamp sampsrc 0 v = v(samplevel) * {vdd}
 bsampb sampbsrc 0 v = (1 - v(samplevel)) * {vdd}
 rsamp sampsrc samp 1k
@@ -52,10 +54,10 @@ xadc vdd 0 vout samp sampb hold adc_load
 
 .option klu
 .control
-save v(hold) v(vref) v(xtop.xcol.rst) v(xtop.xcol.xdac.pg)
+save v(hold) v(vref) v(xtop.xcol.rst) v(xtop.xcol.hold) v(xtop.xcol.xdac.pg)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata inl.txt v(hold) v(vref) v(xtop.xcol.rst) v(xtop.xcol.xdac.pg)
+wrdata inl.txt v(hold) v(vref) v(xtop.xcol.rst) v(xtop.xcol.hold) v(xtop.xcol.xdac.pg)
 .endc
 .end

@@ -18,6 +18,8 @@ RSTART start_src start 100
 * one normal-mode window after the trim, between clock edges
 VWIN win_src 0 pwl(0 0 37u 0 37.001u {vddl} 37.1u {vddl} 37.101u 0)
 RWIN win_src win 100
+* clr high, so the window's end resets the integrator as before
+VCLR clr 0 {vddl}
 
 * Comparator decision, 3.3 V
 * The trim starts at 5.5 us and samples cmp at 9.5, 14.5 ... 34.5 us. The
@@ -26,7 +28,7 @@ VCMP cmp_src 0 pwl(0 {vdd} 12u {vdd} 12.001u 0 17u 0 17.001u {vdd} 27u {vdd} 27.
 RCMP cmp_src cmp_hv 1k
 XDN vddl 0 cmp_hv cmp rubec_ls_dn
 
-XTRIM vddl 0 clk rstn start win cmp code0 code1 code2 code3 code4 code5 intrst cmpclk busy done rubec_trim_io
+XTRIM vddl 0 clk rstn start win clr cmp code0 code1 code2 code3 code4 code5 intrst inthold cmpclk busy done rubec_trim_io
 
 * Shifters to 3.3 V loads
 XUP0 vdd vddl 0 code0 hv_code0 hv_code0b rubec_ls_up
@@ -36,6 +38,7 @@ XUP3 vdd vddl 0 code3 hv_code3 hv_code3b rubec_ls_up
 XUP4 vdd vddl 0 code4 hv_code4 hv_code4b rubec_ls_up
 XUP5 vdd vddl 0 code5 hv_code5 hv_code5b rubec_ls_up
 XUPRST vdd vddl 0 intrst hv_intrst hv_intrstb rubec_ls_up
+XUPHOLD vdd vddl 0 inthold hv_inthold hv_intholdb rubec_ls_up
 XUPCLK vdd vddl 0 cmpclk hv_cmpclk hv_cmpclkb rubec_ls_up
 XUPBUSY vdd vddl 0 busy hv_busy hv_busyb rubec_ls_up
 XUPDONE vdd vddl 0 done hv_done hv_doneb rubec_ls_up
@@ -54,6 +57,8 @@ C5 hv_code5 0 20f
 C5B hv_code5b 0 20f
 CRST hv_intrst 0 20f
 CRSTB hv_intrstb 0 20f
+CHOLD hv_inthold 0 20f
+CHOLDB hv_intholdb 0 20f
 CCLK hv_cmpclk 0 20f
 CCLKB hv_cmpclkb 0 20f
 CBUSY hv_busy 0 20f

@@ -16,7 +16,7 @@ rbl x vys 10meg
 cbl x vys 0.5p
 
 xbias vdd vss ib1 ib2 rubec_bias
-xdut vdd vss y x z ib1 rubec_ccii
+xdut vdd vss y x z dump ib1 rubec_ccii
 
 * trim DAC on X at code 32
 xdac vdd vss x ib2 dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dlo rubec_dac

@@ -20,14 +20,15 @@ vclk clk 0 0
 vrstn rstn 0 0
 vstart start 0 0
 vwin win 0 0
+vclr clr 0 0
 
 * ADC load, switch closed
 vsamp samp 0 {vdd}
 vsampb sampb 0 0
 xadc vdd 0 vout samp sampb hold adc_load
 
-xlogic vddl 0 clk rstn start win cmpout code0 code1 code2 code3 code4 code5 intrst cmpclk busy done rubec_trim_io
-xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cmpclk cmpout rubec_top
+xlogic vddl 0 clk rstn start win clr cmpout code0 code1 code2 code3 code4 code5 intrst inthold cmpclk busy done rubec_trim_io
+xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst inthold cmpclk cmpout rubec_top
 
 .include ../spice/rubec_top.sp
 .include ../spice/rubec_column.sp

@@ -5,7 +5,7 @@
 
 * The column comes first, as in the inl, drift and model decks, so that a mismatch
 * sample draws its devices alike in each of them.
-xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst cmpclk cmpout rubec_top
+xtop vdd vddl 0 x y vref vcmp vout code0 code1 code2 code3 code4 code5 intrst inthold cmpclk cmpout rubec_top
 
 * supplies ramp from zero
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -23,9 +23,10 @@ vcmp vcmpb 0 pwl(0 0 1u 1.48)
 rcmp vcmpb vcmp 100
 
 * bitline model, returned to VY, stepping at each window's start
+* The current runs on through each hold, until just before the next reset.
 ibl vyb x pwl(0 0
-+ {tw0+dnom} 0 {tw0+dnom+1n} -8u {tw0+dnom+105n} -8u {tw0+dnom+106n} 0
-+ {tw2+dnom} 0 {tw2+dnom+1n} 8u {tw2+dnom+105n} 8u {tw2+dnom+106n} 0)
++ {tw0+dnom} 0 {tw0+dnom+1n} -8u {tw0+190n} -8u {tw0+191n} 0
++ {tw2+dnom} 0 {tw2+dnom+1n} 8u {tw2+190n} 8u {tw2+191n} 0)
 rbl x vyb 10meg
 cbl x vyb 0.5p
 
@@ -38,20 +39,28 @@ rrstn rstnsrc rstn 1k
 vstart startsrc 0 pwl(0 0 20.2u 0 20.201u {vddl} 22.2u {vddl} 22.201u 0)
 rstart startsrc start 1k
 
-* win: held past the ADC switch's opening
+* win and clr
+* Each window's end holds VOUT until clr asks for the next reset. clr falls 20 ns into
+* each window, because int_hold would pulse if it fell before win rose.
 vwin winsrc 0 pwl(0 0
-+ {toff} 0 {toff+1n} {vddl} {toff+1030n} {vddl} {toff+1031n} 0
-+ {tw0} 0 {tw0+1n} {vddl} {tw0+121n} {vddl} {tw0+122n} 0
-+ {tw1} 0 {tw1+1n} {vddl} {tw1+121n} {vddl} {tw1+122n} 0
-+ {tw2} 0 {tw2+1n} {vddl} {tw2+121n} {vddl} {tw2+122n} 0)
++ {toff} 0 {toff+1n} {vddl} {toff+1000n} {vddl} {toff+1001n} 0
++ {tw0} 0 {tw0+1n} {vddl} {tw0+100n} {vddl} {tw0+101n} 0
++ {tw1} 0 {tw1+1n} {vddl} {tw1+100n} {vddl} {tw1+101n} 0
++ {tw2} 0 {tw2+1n} {vddl} {tw2+100n} {vddl} {tw2+101n} 0)
 rwin winsrc win 1k
+vclr clrsrc 0 pwl(0 0 1u {vddl}
++ {toff+20n} {vddl} {toff+21n} 0 {tw0-400n} 0 {tw0-399n} {vddl}
++ {tw0+20n} {vddl} {tw0+21n} 0 {tw1-400n} 0 {tw1-399n} {vddl}
++ {tw1+20n} {vddl} {tw1+21n} 0 {tw2-400n} 0 {tw2-399n} {vddl}
++ {tw2+20n} {vddl} {tw2+21n} 0)
+rclr clrsrc clr 1k
 
-* ADC load, closed from each reset to the window's end
+* ADC load, closed from each reset until 10 ns into the hold
 vsamp sampsrc 0 pwl(0 0 1u {vdd}
-+ {toff+dnom+1u} {vdd} {toff+dnom+1u+1n} 0 {tw0-400n} 0 {tw0-399n} {vdd}
-+ {tw0+dnom+100n} {vdd} {tw0+dnom+101n} 0 {tw1-400n} 0 {tw1-399n} {vdd}
-+ {tw1+dnom+100n} {vdd} {tw1+dnom+101n} 0 {tw2-400n} 0 {tw2-399n} {vdd}
-+ {tw2+dnom+100n} {vdd} {tw2+dnom+101n} 0)
++ {toff+dnom+1010n} {vdd} {toff+dnom+1011n} 0 {tw0-400n} 0 {tw0-399n} {vdd}
++ {tw0+dnom+110n} {vdd} {tw0+dnom+111n} 0 {tw1-400n} 0 {tw1-399n} {vdd}
++ {tw1+dnom+110n} {vdd} {tw1+dnom+111n} 0 {tw2-400n} 0 {tw2-399n} {vdd}
++ {tw2+dnom+110n} {vdd} {tw2+dnom+111n} 0)
 bsampb sampbsrc 0 v = v(vdd) - v(sampsrc)
 rsamp sampsrc samp 1k
 rsampb sampbsrc sampb 1k
@@ -63,7 +72,7 @@ rcm cm 0 1t
 xcm cm 0 node_cap
 
 * logic
-xlogic vddl 0 clk rstn start win cmpout code0 code1 code2 code3 code4 code5 intrst cmpclk busy done rubec_trim_io
+xlogic vddl 0 clk rstn start win clr cmpout code0 code1 code2 code3 code4 code5 intrst inthold cmpclk busy done rubec_trim_io
 
 .include ../spice/rubec_top.sp
 .include ../spice/rubec_column.sp
@@ -85,7 +94,7 @@ xlogic vddl 0 clk rstn start win cmpout code0 code1 code2 code3 code4 code5 intr
 .option klu
 .tran 1n 56.8u 0 200n
 .control
-save v(vdd) v(vddl) v(win) v(vout) v(hold) v(vref) v(cm) v(samp) v(xtop.xcol.rst) v(xtop.xcol.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(done) v(xtop.xcol.xdac.pg)
+save v(vdd) v(vddl) v(win) v(vout) v(hold) v(vref) v(cm) v(samp) v(xtop.xcol.rst) v(xtop.xcol.hold) v(xtop.xcol.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(done) v(xtop.xcol.xdac.pg)
 
 * trtol by phase
 * With the logic's A devices on the deck, ngspice lowers trtol from 7 to 1 unless xtrtol is set.
@@ -114,6 +123,7 @@ meas tran vdd_on find v(vdd) at=5u
 let gate = v(xtop.xcol.rst) / vdd_on
 let strobe = v(xtop.xcol.strobe) / vdd_on
 let adc = v(samp) / vdd_on
+let held = v(xtop.xcol.hold) / vdd_on
 
 * node capacitance
 meas tran cm_start find v(cm) at=9.9u
@@ -146,18 +156,19 @@ let code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 
 
 * trimmed offset, 1 us at zero input
 meas tran t_open_off when gate=0.5 fall=1 td=52.9u
-meas tran t_adc_off when adc=0.5 fall=1 td=52.9u
+meas tran t_end_off when held=0.5 rise=1 td=52.9u
 meas tran vhold_off find v(hold) at=54.5u
 meas tran vref_off find v(vref) at=54.5u
-let offset_trim = -cnode * (vhold_off - vref_off) / (t_adc_off - t_open_off)
+let offset_trim = -cnode * (vhold_off - vref_off) / (t_end_off - t_open_off)
 
 * windows at -8, 0 and +8 uA
 meas tran t_open_w0 when gate=0.5 fall=1 td=54.9u
 meas tran t_open_w1 when gate=0.5 fall=1 td=55.5u
 meas tran t_open_w2 when gate=0.5 fall=1 td=56.1u
-meas tran t_adc_w0 when adc=0.5 fall=1 td=54.9u
+meas tran t_end_w0 when held=0.5 rise=1 td=54.9u
+meas tran t_end_w1 when held=0.5 rise=1 td=55.5u
+meas tran t_end_w2 when held=0.5 rise=1 td=56.1u
 meas tran t_adc_w1 when adc=0.5 fall=1 td=55.5u
-meas tran t_adc_w2 when adc=0.5 fall=1 td=56.1u
 meas tran vhold_w0 find v(hold) at=55.15u
 meas tran vhold_w1 find v(hold) at=55.75u
 meas tran vhold_w2 find v(hold) at=56.5u
@@ -167,9 +178,9 @@ let winlevel = v(win) / vddl_end
 meas tran t_win_w1 when winlevel=0.5 rise=1 td=55.5u
 let win_delay_ns = (t_open_w1 - t_win_w1) * 1e9
 let reset_margin_ns = (t_close_w1 - t_adc_w1) * 1e9
-let window0 = t_adc_w0 - t_open_w0
-let window1 = t_adc_w1 - t_open_w1
-let window2 = t_adc_w2 - t_open_w2
+let window0 = t_end_w0 - t_open_w0
+let window1 = t_end_w1 - t_open_w1
+let window2 = t_end_w2 - t_open_w2
 let error0 = abs(vhold_w0 - vref_w - 8u * window0 / cnode)
 let error1 = abs(vhold_w1 - vref_w)
 let error2 = abs(vhold_w2 - vref_w + 8u * window2 / cnode)

@@ -552,6 +552,8 @@ CCII_DEVICES = {
     "MN1B": ("nmos", 12, 0.6, 1, 2, "A", "A", "Y"),
     "MP2A": ("pmos", 30, 0.5, 1, 4, "B", "B", "Y"),
     "MP2B": ("pmos", 30, 0.5, 1, 4, "B", "B", "Y"),
+    "MN5": ("nmos", 12, 0.6, 1, 2, "VDD", "A", "D"),
+    "MP6": ("pmos", 30, 0.5, 1, 4, "VSS", "B", "D"),
     "MN3A": ("nmos", 12, 0.6, 1, 2, "pg", "A", "X"),
     "MN3B": ("nmos", 12, 0.6, 1, 2, "pg", "A", "X"),
     "MN3C": ("nmos", 12, 0.6, 1, 2, "pg", "A", "X"),
@@ -571,20 +573,21 @@ CCII_DEVICES = {
 # Conveyor rows, bottom to top, inside each group's ring; None is a dummy
 CCII_GROUPS = [
     ("nmos", [[None, "MNB1", "MNB0", "MNB3", "MNB0", "MNB1", None, "MNB2"]]),
-    ("nmos", [[None, "MN3A", "MN1A", "MN3B", "MN1B", "MN3C", None]]),
+    ("nmos", [[None, "MN3A", "MN1A", "MN3B", "MN1B", "MN3C", "MN5", None]]),
     ("nmos", [[None, "MNM1", "MNM2", "MNM2", "MNM1", None],
               [None, "MNC1", "MNC2", "MNC2", "MNC1", None]]),
     ("pmos", [[None, "MPM1", "MPM2", "MPM2", "MPM1", None],
               [None, "MPC1", "MPC2", "MPC2", "MPC1", None]]),
-    ("pmos", [[None, "MP4A", "MP2A", "MP4B", "MP2B", "MP4C", None]]),
+    ("pmos", [[None, "MP4A", "MP2A", "MP4B", "MP2B", "MP4C", "MP6", None]]),
     ("pmos", [[None, "MPB3", None, "MPB4"],
               [None, "MPB1", "MPB0", "MPB2", None]]),
 ]
 
-# Spine columns, nearest the rows first; Z and X sit either side of the supplies
-CCII_SPINE = [["nm1", "pm1"], ["nm2", "pm2"], ["Z", "IB"], ["VSS", "VDD"], ["X"], ["Y"], ["pg"], ["ng"], ["A"], ["B"],
+# Spine columns, nearest the rows first; Z and X sit either side of the supplies, which get a column each
+# because the dump followers take VDD and VSS from the middle rows
+CCII_SPINE = [["nm1", "pm1"], ["nm2", "pm2"], ["Z", "IB"], ["VSS"], ["VDD"], ["X"], ["Y"], ["D"], ["pg"], ["ng"], ["A"], ["B"],
               ["nb"], ["vbn"], ["vbp"]]
-CCII_PORTS = ["VDD", "VSS", "Y", "X", "Z", "IB"]
+CCII_PORTS = ["VDD", "VSS", "Y", "X", "Z", "D", "IB"]
 
 
 # DAC devices drawn as rows: kind, total W and L (um) as in spice/rubec_dac.sp, units, fingers a unit, drain, gate, source

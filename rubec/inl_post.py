@@ -13,20 +13,25 @@ from .windows import WINDOW, Schedule
 
 FULL_SCALE = 0.8
 RESET_GATE = "v(xtop.xcol.rst)"
+HOLD_GATE = "v(xtop.xcol.hold)"
 DAC_GATE = "v(xtop.xcol.xdac.pg)"
 
 
 def end_of_window(table, schedule=Schedule()):
-    """Output (hold - VREF) and the window as the reset switch's gate sees it, for each input."""
+    """Output (hold - VREF), and the window from the reset gate's fall to the hold gate's rise, for each input."""
     time = table["time"]
     outputs, windows = [], []
     for index in range(len(schedule.inputs)):
         read = schedule.read_time(index)
         outputs.append(sample(time, table["v(hold)"], read) - sample(time, table["v(vref)"], read))
-        middle = 0.5 * (table[RESET_GATE].max() + table[RESET_GATE].min())
-        gate = crossing(time, table[RESET_GATE], middle, schedule.window_start(index) - 20e-9)
-        windows.append(schedule.adc_open(index) - gate)
+        opened = crossing(time, table[RESET_GATE], middle(table[RESET_GATE]), schedule.window_start(index) - 20e-9)
+        held = crossing(time, table[HOLD_GATE], middle(table[HOLD_GATE]), schedule.window_end(index) - 20e-9, falling=False)
+        windows.append(held - opened)
     return np.array(outputs), np.array(windows)
+
+
+def middle(gate):
+    return 0.5 * (gate.max() + gate.min())
 
 
 def drift(table, schedule=Schedule(), name=DAC_GATE):
@@ -49,7 +54,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     schedule = Schedule()
     try:
-        table = read_table(folder / "inl.txt", ["v(hold)", "v(vref)", RESET_GATE, DAC_GATE])
+        table = read_table(folder / "inl.txt", ["v(hold)", "v(vref)", RESET_GATE, HOLD_GATE, DAC_GATE])
         outputs, windows = end_of_window(table, schedule)
         fallback = operating_point_fallback(folder / "run.log")
         gate_drift = drift(table, schedule)

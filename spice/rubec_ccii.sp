@@ -1,6 +1,6 @@
 * RUBEC class AB CCII+ conveyor
 
-.subckt rubec_ccii VDD VSS Y X Z IB
+.subckt rubec_ccii VDD VSS Y X Z D IB
 
 * local bias from IB
 * long devices for a quiet, well-matched 5 uA into node A
@@ -38,6 +38,13 @@ XMN3C pg A X VSS sg13_hv_nmos w=12u l=0.6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=2
 XMP4A ng B X VDD sg13_hv_pmos w=30u l=0.5u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
 XMP4B ng B X VDD sg13_hv_pmos w=30u l=0.5u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
 XMP4C ng B X VDD sg13_hv_pmos w=30u l=0.5u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
+
+* dump followers
+* D takes Z while the column holds, so it must sink and source the whole bitline current near Y.
+* One shifter unit each runs at IB/2 by the same translinear loop, with drains on the rails so
+* the dumped current never reaches VREF or VY. D moves about 0.1 V at 10 uA.
+XMN5 VDD A D VSS sg13_hv_nmos w=12u l=0.6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMP6 VSS B D VDD sg13_hv_pmos w=30u l=0.5u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
 
 * PMOS mirror
 * The mirrors make most of the noise, so their gm/Id is held near 8 at ff, 85 C, 3.6 V.
