@@ -43,7 +43,7 @@ signoff: rtl
 crossings: rtl
 	signoff run sweeps/crossings.toml -j $(JOBS) --out build/crossings
 
-# the model and the inl deck over ten mismatch samples at each corner, outside CI (about 30 minutes on 8 cores)
+# the model and the inl deck over twenty mismatch samples at slow_hot and slow_cold and ten at tt and fast_cold, outside CI
 mismatch:
 	signoff run sweeps/model_mismatch.toml -j $(JOBS) --out build/mismatch
 

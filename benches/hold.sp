@@ -67,7 +67,7 @@ xadc vdd 0 vout samp sampb hold adc_load
 .option klu
 .tran 0.5n {tstop} 0 2n
 .control
-save v(vout) v(vref) v(xtop.xcol.hold)
+save v(vdd) v(vout) v(vref) v(xtop.xcol.hold)
 run
 
 * hold gate edges at half of the supply

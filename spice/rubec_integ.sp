@@ -19,11 +19,15 @@ XMP1 OUT RSTB VREF VDD sg13_hv_pmos w=8.5u l=0.5u ng=1 as=2.89p ad=2.89p ps=17.6
 
 * Z into OUT, open while holding
 * Driven straight from the shifter, as the reset gate is, so the window is timed alike at both ends.
-XMN2 OUT HOLDB Z VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMP2 OUT HOLD Z VDD sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* The smallest pair that keeps Z within 80 mV of OUT at 10 uA. Its channel charge and the level at
+* which each half turns off move the window's end with VOUT, and at 1.5u/3u that added 0.12 % FS of
+* INL at tt, 0.45u/2.4u gave the least at slow_cold but 0.34 % FS at fast_cold.
+XMN2 OUT HOLDB Z VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP2 OUT HOLD Z VDD sg13_hv_pmos w=1.2u l=0.5u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * dump side, one and two inverters late
 * Z must never join OUT to D, so the dump gate closes only after the OUT gate has opened.
+* Z floats for that gap, about 0.3 ns. The dump pair holds Z within 40 mV of D at 10 uA.
 XI1N HOLDL1 HOLD VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XI1P HOLDL1 HOLD VDD VDD sg13_hv_pmos w=1.2u l=0.5u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XI2N HOLDL2 HOLDL1 VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -10,17 +10,22 @@ from rubec.windows import WINDOW, Schedule
 CASES = Path(__file__).parent / "cases"
 
 
-def synthetic_table(path, schedule, output_of, gate_delay=0.0):
+COLUMNS = ["v(hold)", "v(vref)", inl_post.RESET_GATE, inl_post.HOLD_GATE]
+
+
+def synthetic_table(path, schedule, output_of, gate_delay=0.0, hold_delay=0.0):
     """A bench table whose hold node reads output_of(input) after each window."""
     time = np.arange(0.0, schedule.stop, 0.5e-9)
     hold = np.full_like(time, 1.5)
     gate = np.zeros_like(time)
+    held = np.zeros_like(time)
     for index, level in enumerate(schedule.inputs):
         start = schedule.settle + index * schedule.period
         gate[(time >= start) & (time < schedule.window_start(index) + gate_delay)] = 3.3
+        held[(time >= schedule.window_end(index) + hold_delay) & (time < start + schedule.period)] = 3.3
         hold[(time >= schedule.adc_open(index)) & (time < start + schedule.period)] = 1.5 + output_of(level)
-    rows = np.column_stack([time, hold, np.full_like(time, 1.5), gate])
-    header = "time v(hold) v(vref) v(xtop.xcol.rst)"
+    rows = np.column_stack([time, hold, np.full_like(time, 1.5), gate, held])
+    header = "time v(hold) v(vref) v(xtop.xcol.rst) v(xtop.xcol.hold)"
     np.savetxt(path, rows, header=header, comments="")
     return path
 
@@ -28,7 +33,7 @@ def synthetic_table(path, schedule, output_of, gate_delay=0.0):
 def test_straight_line_has_no_inl(tmp_path):
     schedule = Schedule()
     path = synthetic_table(tmp_path / "inl.txt", schedule, lambda ix: -ix * WINDOW / 1.25e-12)
-    outputs, windows = inl_post.end_of_window(read_table(path, ["v(hold)", "v(vref)", inl_post.RESET_GATE]), schedule)
+    outputs, windows = inl_post.end_of_window(read_table(path, COLUMNS), schedule)
     assert outputs[-1] == pytest.approx(-0.8, abs=1e-6)
     assert outputs[0] == pytest.approx(0.8, abs=1e-6)
     assert inl_post.inl_percent(schedule.inputs, outputs) < 1e-6
@@ -55,8 +60,15 @@ def test_worst_point_is_found_in_either_order():
 def test_late_gate_shortens_the_window(tmp_path):
     schedule = Schedule()
     path = synthetic_table(tmp_path / "inl.txt", schedule, lambda ix: -ix * 1e5, gate_delay=3e-9)
-    _, windows = inl_post.end_of_window(read_table(path, ["v(hold)", "v(vref)", inl_post.RESET_GATE]), schedule)
+    _, windows = inl_post.end_of_window(read_table(path, COLUMNS), schedule)
     assert windows == pytest.approx(np.full(21, WINDOW - 3e-9), abs=0.6e-9)
+
+
+def test_late_hold_lengthens_the_window(tmp_path):
+    schedule = Schedule()
+    path = synthetic_table(tmp_path / "inl.txt", schedule, lambda ix: -ix * 1e5, hold_delay=2e-9)
+    _, windows = inl_post.end_of_window(read_table(path, COLUMNS), schedule)
+    assert windows == pytest.approx(np.full(21, WINDOW + 2e-9), abs=0.6e-9)
 
 
 def test_missing_and_garbled_tables_fail(tmp_path):
@@ -66,6 +78,8 @@ def test_missing_and_garbled_tables_fail(tmp_path):
         read_table(CASES / "inl_garbled.txt", ["v(hold)", "v(vref)"])
     with pytest.raises(TraceError):
         read_table(CASES / "inl_no_gate.txt", ["v(hold)", "v(vref)", inl_post.RESET_GATE])
+    with pytest.raises(TraceError):
+        read_table(CASES / "inl_no_hold_gate.txt", COLUMNS)
 
 
 def test_post_exits_non_zero_without_its_table(tmp_path, monkeypatch, capsys):

@@ -8,7 +8,8 @@ BENCHES = Path(__file__).parent.parent / "benches"
 def test_window_is_exactly_one_window_long():
     schedule = Schedule()
     for index in (0, 10, 20):
-        assert abs(schedule.adc_open(index) - schedule.window_start(index) - WINDOW) < 1e-15
+        assert abs(schedule.window_end(index) - schedule.window_start(index) - WINDOW) < 1e-15
+        assert schedule.adc_open(index) > schedule.window_end(index)
         assert schedule.read_time(index) < schedule.settle + (index + 1) * schedule.period
 
 
