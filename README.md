@@ -1,22 +1,23 @@
 # RUBEC
 
-RUBEC is a current-mode column readout for analog in-memory compute on IHP SG13G2. A class AB CCII+ current conveyor holds the bitline at a virtual ground set by Y and conveys the signed multiply-accumulate current (up to ±10 µA) into a 1.25 pF cap_cmim integrator for a 100 ns window, so full scale is ±0.8 V at the end of the window. The shared column ADC samples the integrator when the window closes. At start-up a 6-bit SAR in SystemVerilog trims the conveyor's offset through a current DAC into X, deciding with a StrongARM comparator on the integrator output. The analog part runs from one 3.0 to 3.6 V supply on sg13_hv devices, the logic from 1.2 V behind level shifters.
+RUBEC is a current-mode column readout for analog in-memory compute on IHP SG13G2. A class AB CCII+ current conveyor holds the bitline at a virtual ground set by Y and conveys the signed multiply-accumulate current (up to ±10 µA) into a 1.25 pF cap_cmim integrator for a 100 ns window, so full scale is ±0.8 V at the end of the window. The column ends its own window by steering the conveyor's output away from the integrator, and then holds VOUT until the next reset is asked for, so a shared column ADC can take the columns in turn. At start-up a 6-bit SAR in SystemVerilog trims the conveyor's offset through a current DAC into X, deciding with a StrongARM comparator on the integrator output. The analog part runs from one 3.0 to 3.6 V supply on sg13_hv devices, the logic from 1.2 V behind level shifters.
 
 The design follows the trade of current range against noise and mismatch distortion in a class AB CCII+ (the paper on the dynamic range of continuous-time CMOS current-mode circuits, sections on current input range, noise level, bandwidth and distortion). `python3 -m rubec.budget` writes that trade down as an error budget, and the conveyor's sizes come from it.
 
 ```
  bitline model                        VDD 3.0-3.6 V                   VDDL 1.2 V
  Ibl || 10 MOhm || 0.5 pF to VY
-        |            +------------+   Z    +--------------+  VOUT
-        +------ X ---| rubec_ccii |--------| rubec_integ  |---+-----> ADC load (bench)
-        |     VY --Y-|  CCII+     |        | 1.25 pF node |   |
-        |            +-----^------+        | reset to VREF|   |  +------------+
-  +-----+------+           | IB1           +-------^------+   +--| rubec_comp |--> ls_dn --> cmp
-  | rubec_dac  |     +-----+------+                | RST          | StrongARM  |<-- ls_up <-- cmp_clk
-  | 6 b into X |<IB2-| rubec_bias |          ls_up <-- int_rst    +-----^------+
-  +-----^------+     +------------+                                   VCMP
+        |            +------------+   Z    +-----------------+  VOUT
+        +------ X ---| rubec_ccii |--------| rubec_integ     |---+-----> ADC load (bench)
+        |     VY --Y-|  CCII+     |   D    | Z to VOUT or D  |   |
+        |            |  dump      |--------| 1.25 pF node    |   |  +------------+
+        |            +-----^------+        | reset to VREF   |   +--| rubec_comp |--> ls_dn --> cmp
+  +-----+------+           | IB1           +--^----------^---+      | StrongARM  |<-- ls_up <-- cmp_clk
+  | rubec_dac  |     +-----+------+           | RST      | HOLD     +-----^------+
+  | 6 b into X |<IB2-| rubec_bias |   ls_up <-- int_rst  ls_up <-- int_hold  VCMP
+  +-----^------+     +------------+
         | D[5:0], DB[5:0]  <-- ls_up x6 <-- code[5:0]
-                                                   rubec_trim (SV, 1.2 V): clk, rst_n, start, win
+                                            rubec_trim (SV, 1.2 V): clk, rst_n, start, win, clr
 ```
 
 ## Results
@@ -104,18 +105,25 @@ Every transient bench sets its largest step on purpose, with the reason in the d
 | clk | in | 1 MHz clock |
 | rst_n | in | asynchronous reset, active low. Release it no earlier than 18.7 µs after VDD passes 3.0 V, as the top bench does, so that the DAC's reference has settled when the trim's MSB step integrates |
 | start | in | starts a trim when it rises while idle; the trim begins on the third rising clock edge after it |
-| win | in | integration window in normal mode, high while integrating. Low for at least 25 ns between windows, the shortest reset, met at every corner. It must stay high until the ADC has sampled, with at least 10 ns of margin, because the reset closes one shifter delay after win falls |
+| win | in | integration window in normal mode, high while integrating. Its fall ends the window and, with clr low, starts the hold |
+| clr | in | integrator clear in normal mode. With win low, high resets the integrator to VREF and low holds VOUT. Tied high, the reset follows the inverse of win as in a column without a hold |
 | cmp | in | comparator decision, high when VOUT > VCMP |
 | code[5:0] | out | trim code, 6'b100000 after reset |
-| int_rst | out | integrator reset, high while reset, the inverse of win through gates in normal mode |
+| int_rst | out | integrator reset, high while reset: `!win && clr` in normal mode, high while rst_n is low |
+| int_hold | out | integrator hold, high while Z is steered to the dump node: `!win && !clr` in normal mode, low in reset and through a trim |
 | cmp_clk | out | comparator strobe |
 | busy, done | out | trim running, trim finished since the last reset |
 
-The window that the integrator sees runs from the reset switch opening to the ADC switch opening, so it starts one logic, buffer and shifter delay after win rises (see the datasheet for that delay at each corner). A column controller keeps three rules, which the recovery bench runs (figures from the signoff run on e7645bc named under Results, extracted conveyor and DAC):
+int_rst and int_hold are decoded from win and clr by gates alone, because a 100 ns window is shorter than a clock period. The trim drives int_rst itself and keeps int_hold low, so it integrates and strobes exactly as before.
 
-- The bitline current starts after the reset has opened. Current that flows while the reset is closed parks VOUT at VREF − Ix·Ron: −13.9 mV at +10 µA and +11.9 mV at −10 µA at tt.
-- The reset lasts at least 25 ns, at every corner. Windows at +10, −10, +20 (overload) and 0 µA back to back with 25 ns resets differ from the same windows after 300 ns resets by at most 0.054 % FS at the four corners (limit 0.5 % FS).
-- The column ADC's sampling switch is closed before win rises and opens before win falls. A switch that closes 10 ns after the reset has opened shares its charge and costs 4.0 % FS at tt.
+A window runs in three phases. While clr is high and win low the integrator is reset to VREF. win rises and opens the reset, and the window that the integrator sees starts at the reset switch's gate. clr then falls while win is still high. When win falls, int_hold rises, the steering pair takes Z from VOUT to the conveyor's dump node D, and the window ends at the hold switch's gate. Both gates are driven through alike level shifters, so the window is as long as win was high, within 0.2 ns at every corner. VOUT then holds until clr rises again, whatever the bitline does. The dump node is held near Y by a pair of followers inside the conveyor whose drains sit on VDD and VSS, so the dumped current never reaches VREF or VY, which an array of columns shares.
+
+A column controller keeps these rules, which the hold, recovery and top benches run (figures from the signoff run named under Results):
+
+- The bitline current starts after the reset has opened. Current that flows while the reset is closed parks VOUT at VREF − Ix·Ron.
+- The reset (clr high, win low) lasts at least 25 ns, at every corner. Windows back to back with 25 ns resets differ from the same windows after 300 ns resets by at most the recovery row's figure.
+- clr falls after win has risen and before win falls. A clr that falls first makes int_hold pulse, and a clr still high when win falls resets the column at once, with no hold.
+- The ADC's sampling switch is closed before win rises and opens from 10 ns after win falls until clr rises again. VOUT holds within the hold row's figure for 2 µs with ±10 µA still flowing. A longer hold is limited by the comparator's input pair (see the datasheet).
 
 ## Repository
 

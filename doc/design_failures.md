@@ -54,3 +54,13 @@ Each note gives what failed while building the first cut, its cause and the fix.
 - **Mirror sizing traded INL for drift.** With the DAC fed from the loop current, one trim drifted by up to 51.9 nA from 0 to 85 C at ff, 3.6 V (ten samples, extracted). Lowering the raw offset through the mirrors was tried three times, on the schematic conveyor (ten samples at fast_cold for the drift, the inl bench at slow_cold): the mirrors at half their W/L and the same 40 um2 (drift 47.7 nA against 59.3 nA for the unchanged schematic, INL 0.406 against 0.337 % FS); at 1.5 times the area and the same W/L (36.6 nA, INL 0.382 % FS, and one of ten samples at 0.547 % FS); and both (42.1 nA, INL 0.481 % FS). Each bigger or slower mirror gate adds lag that changes with amplitude, which is INL. Cause of the drift itself: the raw offset is IQ times the mirrors' gm/Id times their Vth mismatch, and from 0 to 85 C IQ rises with the loop current by 20 % while gm/Id falls by about as much, so the offset moves by 1 to 4 %; the DAC step, a copy of the loop current, rose by 13 to 15 %. Fix: the mirrors are kept, and the bias feeds the DAC through a degenerated mirror whose ratio is rhigh over rppd, so the DAC step falls by 5 % from 0 to 85 C, close to the offset (see the datasheet). The worst of ten samples at each of tt, ss 3.0 V and ff 3.6 V went to 22.8, 20.0 and 20.4 nA with an exact comparator, and to 28.2, 35.9 and 29.0 nA over every code that a comparator within 22 mV of its reference could leave (extracted conveyor and DAC, schematic bias, signoff run on e7645bc).
 - **Sign-off at the edge of its 30 minutes with the new rows.** `.ci/run` on 5d0100c took 1768 s on 8 cores, 1225 s of it the spec check and 492 s the three faults of signoff/rubec.toml. Cause: the model bench then ran the inl deck too, and the planted mirror-width fault reruns the model's row at every corner, so each of those runs took about six minutes. Fix: the inl run moved into a bench of its own (model_and_inl, the model bench with `--inl`), which only the model_inl_agreement row reads, and the top bench's trim phase went from trtol 7 to 20 (every code held, offsets within 0.08 nA at the four corners). The next run, on e7645bc, took 1477 s (spec 1125 s, faults 303 s).
 - **The model's column deck started from the ramp in one sample.** In `make mismatch` on e7645bc the model missed the column by 6.84 % FS at slow_cold sample 8, where every other sample agreed within 0.04 % FS. Cause: the column deck of the model bench holds the comparator too, and its operating point fell back to ngspice's transient ramp as the inl bench's had, so the DAC was still waking through the windows and the offset read 37.5 nA. Fix: the column deck gets the same start hint and the model bench prints column_op_fallback, which a row of signoff/rubec.toml (model_start) and one of the mismatch sweep hold at zero. The slow_cold samples were run again (see the datasheet).
+
+## Window end and hold
+
+- **The steering pair set the INL.** The first steering pair, NMOS 1.5 µm and PMOS 3 µm wide, read 0.245 % FS of INL at tt on the schematic conveyor, where ideal switches in the same place read 0.127 % FS (inl bench, `signoff sim` on the development tree). Cause: as the pair opens, its channel charge and the level at which each half stops conducting move the window's end with VOUT, so the error bends with the input. Sizes were then compared on the inl bench at slow_cold, the corner with the largest INL: 0.6/1.2 µm read 0.256 % FS, 1.2/1.2 µm 0.282, 0.45/0.9 µm 0.267, 0.6/2.4 µm 0.245, 0.6/3.6 µm 0.253, 0.6/4.8 µm 0.268, 0.45/2.4 µm 0.235 and 0.3/2.4 µm 0.222 % FS. The PMOS-heavy pairs that were best there read 0.335 % FS at fast_cold (0.45/2.4 µm), against 0.287 % FS for 0.6/1.2 µm, and 0.3/0.6 µm read 0.192 % FS at tt against 0.172. Fix: 0.6/1.2 µm, the best of those over the four corners.
+- **Dummies on VOUT made it worse.** Half-size dummies on VOUT, switched on after the pair opens, read 0.357 % FS at tt against 0.172 without them. Cause: not pinned down by a run of its own. Half-size dummies cancel an even split of the channel charge, and Z, a current source with about 60 fF, is not VOUT's 1.25 pF, so the split is not even and moves with the level. Fix: no dummies.
+- **Sharper gate edges made it worse.** Local inverters that give the pair's gates edges of about 0.05 ns read 0.258 % FS at tt and 0.303 % FS at slow_cold, against 0.172 and 0.256 % FS with the shifter's own edges. Cause: not pinned down by a run of its own. A sharper edge leaves the channel charge less time to flow back through the closing pair, which fits the sign. Fix: the pair is driven straight from the hold shifter, as the reset switch is from its own, which also times both ends of the window alike.
+- **The ADC load's pedestal bends with the level on a still node.** At fast_cold the held VOUT read 8 ns after the window's end has an INL of 0.128 % FS, and HOLD read after the ADC's switch opens 0.335 % FS (pair 0.45/2.4 µm, schematic conveyor). Cause: HOLD less VOUT before the opening moves from −1.9 to −5.8 mV over the swing, with its largest step near −4 µA, because the ADC's own transmission gate leaves a pedestal that depends on the level. The slewing error of the old sampling partly cancelled it there. Not fixed: the ADC load is the bench's and stays as it is, so the inl bench still reads it. It is the cause of the fast_cold figure in the datasheet.
+- **The comparator's floating tail set the hold.** With −10 µA, VOUT at 2.17 V rose by 0.36 mV over 2 µs of hold at fast_cold (0.045 % FS against the 0.05 % FS row), and by 0.002 mV with the comparator's input tied to VCMP instead. At ff, 85 C the hold bench read 0.057 % FS at 3.0 and at 3.6 V. Cause: while the clock is low the StrongARM's tail floats, and with VOUT above VCMP the input device charges it in weak inversion for microseconds after VOUT stops, so the device's gate charge pulls VOUT along. Fix: a PMOS precharges the tail to VDD with the other internal nodes, which holds the input pair off between strobes. The hold bench then read 0.0019 % FS at fast_cold and 0.0092 % FS at ff, 85 C, 3.6 V, and the INL at fast_cold went from 0.314 to 0.286 % FS (extracted conveyor and DAC). The kickback grew by about 5.6 mV, to 9.8 to 15.8 mV over the corners (comp bench, nominal), and the comparator's sigma at slow_hot read 4.26 mV over 20 samples against 4.20 mV. The drift row's comparator band was widened from 22 to 31 mV to cover the larger kickback.
+- **A spine line met another.** With the dump followers drawn, the conveyor's layout stopped with "spine lines of VSS and VDD meet". Cause: the two supplies shared one spine column, VSS reached only from the NMOS rows at the bottom and VDD only from the PMOS rows at the top, and the followers' drains now take VDD from an NMOS row and VSS from a PMOS row. Fix: each supply has a column of its own.
+- **The hold bench's edges read against an unsaved supply.** The first hold run failed every measure, because the deck normalised the hold gate to v(vdd), which it had not saved. Fix: the deck saves v(vdd).
