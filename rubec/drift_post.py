@@ -15,10 +15,10 @@ BITS = 6
 # 1.25 pF node, so while the net current into Z is below 20 mV * 1.25 pF / 2 us.
 KEEP_BELOW = 20e-3 * 1.25e-12 / 2e-6
 
-# The comparator moves that threshold by its kickback (12.5 mV at tt, 15.8 mV at fast_cold) and its
+# The comparator moves that threshold by its kickback (6.8 mV at tt, 8.9 mV at fast_cold) and its
 # own offset (5 mV sigma at most), so the logic can end one code away from an exact search. The row
-# takes the worst code that a comparator within 16 mV + 3 sigma of it could leave.
-COMPARATOR_BAND = (16e-3 + 3 * 5e-3) * 1.25e-12 / 2e-6
+# takes the worst code that a comparator within 9 mV + 3 sigma of it could leave.
+COMPARATOR_BAND = (9e-3 + 3 * 5e-3) * 1.25e-12 / 2e-6
 
 
 def sweep(path):

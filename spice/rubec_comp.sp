@@ -9,7 +9,7 @@ XM0 TAIL CLK VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * input pair, 8 um2 each for 3.5 mV of pair offset
 * Note that the pair kicks charge back into its gates when CLK rises. With INP on the
 * 1.25 pF integrating node and INN held through 100 ohm, the trip point sits about
-* 12.5 mV above INN at tt (9.8 to 15.8 mV at the other corners).
+* 7 mV above INN at tt.
 XM1 DP INP TAIL VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM2 DN INN TAIL VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
@@ -25,10 +25,6 @@ XM7 XP CLK VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XM8 XN CLK VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM9 DP CLK VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM10 DN CLK VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* The tail goes to VDD as well, which holds the input pair off between strobes. Left floating, it
-* charged through the pair in weak inversion for microseconds after VOUT stopped and pulled a held
-* VOUT up by 0.36 mV in 2 us. It adds about 5.6 mV of kickback.
-XM23 TAIL CLK VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * equal buffers on both latch nodes, small so they load XP and XN alike
 XM11 SET XP VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

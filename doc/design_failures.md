@@ -61,6 +61,7 @@ Each note gives what failed while building the first cut, its cause and the fix.
 - **Dummies on VOUT made it worse.** Half-size dummies on VOUT, switched on after the pair opens, read 0.357 % FS at tt against 0.172 without them. Cause: not pinned down by a run of its own. Half-size dummies cancel an even split of the channel charge, and Z, a current source with about 60 fF, is not VOUT's 1.25 pF, so the split is not even and moves with the level. Fix: no dummies.
 - **Sharper gate edges made it worse.** Local inverters that give the pair's gates edges of about 0.05 ns read 0.258 % FS at tt and 0.303 % FS at slow_cold, against 0.172 and 0.256 % FS with the shifter's own edges. Cause: not pinned down by a run of its own. A sharper edge leaves the channel charge less time to flow back through the closing pair, which fits the sign. Fix: the pair is driven straight from the hold shifter, as the reset switch is from its own, which also times both ends of the window alike.
 - **The ADC load's pedestal bends with the level on a still node.** At fast_cold the held VOUT read 8 ns after the window's end has an INL of 0.128 % FS, and HOLD read after the ADC's switch opens 0.335 % FS (pair 0.45/2.4 µm, schematic conveyor). Cause: HOLD less VOUT before the opening moves from −1.9 to −5.8 mV over the swing, with its largest step near −4 µA, because the ADC's own transmission gate leaves a pedestal that depends on the level. The slewing error of the old sampling partly cancelled it there. Not fixed: the ADC load is the bench's and stays as it is, so the inl bench still reads it. It is the cause of the fast_cold figure in the datasheet.
-- **The comparator's floating tail set the hold.** With −10 µA, VOUT at 2.17 V rose by 0.36 mV over 2 µs of hold at fast_cold (0.045 % FS against the 0.05 % FS row), and by 0.002 mV with the comparator's input tied to VCMP instead. At ff, 85 C the hold bench read 0.057 % FS at 3.0 and at 3.6 V. Cause: while the clock is low the StrongARM's tail floats, and with VOUT above VCMP the input device charges it in weak inversion for microseconds after VOUT stops, so the device's gate charge pulls VOUT along. Fix: a PMOS precharges the tail to VDD with the other internal nodes, which holds the input pair off between strobes. The hold bench then read 0.0019 % FS at fast_cold and 0.0092 % FS at ff, 85 C, 3.6 V, and the INL at fast_cold went from 0.314 to 0.286 % FS (extracted conveyor and DAC). The kickback grew by about 5.6 mV, to 9.8 to 15.8 mV over the corners (comp bench, nominal), and the comparator's sigma at slow_hot read 4.26 mV over 20 samples against 4.20 mV. The drift row's comparator band was widened from 22 to 31 mV to cover the larger kickback.
+- **The comparator's floating tail sets the hold.** With −10 µA, VOUT at 2.17 V rose by 0.36 mV over 2 µs of hold at fast_cold (0.045 % FS against the 0.05 % FS row), and by 0.002 mV with the comparator's input tied to VCMP instead. At ff, 85 C the hold bench read 0.057 % FS at 3.0 and at 3.6 V. Cause: while the clock is low the StrongARM's tail floats, and with VOUT above VCMP the input device charges it in weak inversion for microseconds after VOUT stops, so the device's gate charge pulls VOUT along. A PMOS that precharged the tail to VDD with the other internal nodes was tried. It held VOUT within 0.0019 % FS at fast_cold and 0.0092 % FS at ff, 85 C, 3.6 V, and took the INL at fast_cold from 0.314 to 0.286 % FS. It also raised the kickback from 5.2 to 8.9 mV to 9.8 to 15.8 mV over the corners (comp bench, nominal), and with the drift row's band widened to cover it (31 mV), tt sample 4 of the drift row read 50.16 nA against 50 nA. Not kept: the hold row is met at every corner without it. The hold at ff, 85 C is listed in signoff/pending, and the design review gives the fix that would keep the kickback.
+- **The drift row's band missed the kickback at fast_cold.** The drift post took the comparator's kickback as 7 mV, its tt figure, but the comp bench reads 8.9 mV at fast_cold (5.2 to 6.8 mV at the other corners). Fix: the band is 9 mV plus three sigma of the 5 mV limit, 24 mV in all, so the row is stricter than before. On the ten samples of each corner its worst went from 40.5 to 42.0 nA at tt.
 - **A spine line met another.** With the dump followers drawn, the conveyor's layout stopped with "spine lines of VSS and VDD meet". Cause: the two supplies shared one spine column, VSS reached only from the NMOS rows at the bottom and VDD only from the PMOS rows at the top, and the followers' drains now take VDD from an NMOS row and VSS from a PMOS row. Fix: each supply has a column of its own.
 - **The hold bench's edges read against an unsaved supply.** The first hold run failed every measure, because the deck normalised the hold gate to v(vdd), which it had not saved. Fix: the deck saves v(vdd).
