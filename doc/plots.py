@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rubec.budget import Design, budget  # noqa: E402
-from rubec.inl_post import FULL_SCALE, RESET_GATE, end_of_window  # noqa: E402
+from rubec.inl_post import FULL_SCALE, HOLD_GATE, RESET_GATE, end_of_window  # noqa: E402
 from rubec.model_bench import STEP_AMPLITUDES, STEP_START  # noqa: E402
 from rubec.noise_post import SPECTRUM, read_capacitance, running_noise  # noqa: E402
 from rubec.traces import TraceError, read_figure, read_table  # noqa: E402
@@ -117,7 +117,7 @@ def draw_inl(args):
 
     figure, (transfer, error) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     for corner in CORNERS:
-        table = read_table(Path(args.run) / "spec" / "inl" / corner / "inl.txt", ["v(hold)", "v(vref)", RESET_GATE])
+        table = read_table(Path(args.run) / "spec" / "inl" / corner / "inl.txt", ["v(hold)", "v(vref)", RESET_GATE, HOLD_GATE])
         outputs, _ = end_of_window(table, schedule)
         line = outputs[0] + (outputs[-1] - outputs[0]) * (inputs - inputs[0]) / (inputs[-1] - inputs[0])
         transfer.plot(inputs, outputs, marker=".", label=corner)

@@ -21,7 +21,7 @@ class Window:
     """One integration window, its times taken from the current step's start (t = 0).
 
     The reset switch's gate crosses half of VDD at open (negative when it opens before the step),
-    and the ADC switch's gate at close."""
+    and the hold gate at close, where the steering switches take Z off the node."""
     open: float
     close: float
 
@@ -38,8 +38,8 @@ class Parameters:
     step_time, step_current: Iz after a current step into X that starts at t = 0, for each amplitude
     node_voltage, node_charge: charge put on the integrating node against VOUT - VREF, rising
     pedestal: the step of VOUT as the reset switch opens
-    sample_levels, sample_errors: HOLD less VOUT at the ADC switch's gate edge, against the level
-        of VOUT there, rising, for the slope that each level has at the end of a window
+    end_levels, end_errors: HOLD once the ADC switch is open, less VOUT's ramp at the hold gate's
+        crossing, against that level of VOUT, rising, from windows driven through the conveyor
     noise_frequency, noise_density: the one-sided noise of Iz in A/sqrt(Hz)
     """
     corner: str
@@ -51,8 +51,8 @@ class Parameters:
     node_voltage: np.ndarray
     node_charge: np.ndarray
     pedestal: float
-    sample_levels: np.ndarray
-    sample_errors: np.ndarray
+    end_levels: np.ndarray
+    end_errors: np.ndarray
     noise_frequency: np.ndarray
     noise_density: np.ndarray
 
@@ -75,13 +75,13 @@ class Parameters:
             raise ModelError("the node's charge must rise with its voltage")
         if not self.node_voltage[0] < 0.0 < self.node_voltage[-1]:
             raise ModelError("the node's charge curve must span VREF")
-        if len(self.sample_levels) < 3 or len(self.sample_errors) != len(self.sample_levels) \
-                or not np.all(np.diff(self.sample_levels) > 0):
-            raise ModelError("the sampling error needs three or more rising levels, each with an error")
-        if not self.sample_levels[0] < 0.0 < self.sample_levels[-1]:
-            raise ModelError("the sampling error's levels must span VREF")
-        if not np.all(np.isfinite(self.sample_errors)):
-            raise ModelError("a sampling error is not a number")
+        if len(self.end_levels) < 3 or len(self.end_errors) != len(self.end_levels) \
+                or not np.all(np.diff(self.end_levels) > 0):
+            raise ModelError("the end-of-window error needs three or more rising levels, each with an error")
+        if not self.end_levels[0] < 0.0 < self.end_levels[-1]:
+            raise ModelError("the end-of-window error's levels must span VREF")
+        if not np.all(np.isfinite(self.end_errors)):
+            raise ModelError("an end-of-window error is not a number")
         if not 0.1e-12 < node_capacitance(self) < 10e-12:
             raise ModelError(f"{node_capacitance(self):g} F is not a plausible node capacitance")
 
@@ -143,7 +143,7 @@ def lag(p, ix, window):
 
 # end of the window
 def charge(p, ix, window):
-    """Charge that Z takes from the node between the reset's opening and HOLD's sampling."""
+    """Charge that Z takes from the node between the reset's opening and the hold."""
     duration = window.close - max(window.open, 0.0)
     signal = (dc_current(p, ix) - offset(p)) * duration
     return offset(p) * duration + signal * (1.0 - lag(p, ix, window))
@@ -161,16 +161,20 @@ def node_swing(p, q):
 
 
 def node_output(p, ix, window):
-    """VOUT - VREF at the window's close. Z takes the charge Q from the node, so VOUT falls
+    """VOUT - VREF at the hold gate's crossing. Z takes the charge Q from the node, so VOUT falls
     for a positive input."""
     return p.pedestal + node_swing(p, -charge(p, ix, window))
 
 
-def sampling_error(p, level):
-    """HOLD less VOUT for a window that ends at the given VOUT - VREF. The transmission gate's
-    channel charge and the instant at which it stops tracking both move with the level, so the
-    error is taken from the measured curve. Beyond the curve its end slopes hold."""
-    levels, errors = p.sample_levels, p.sample_errors
+def end_error(p, level):
+    """HOLD less VOUT's ramp at the hold gate's crossing, for a window that ends at the given
+    VOUT - VREF.
+
+    The steering switches let some of Z's current and their own channel charge reach the node as
+    they open, and the ADC switch then samples the held node with a charge of its own. All of it
+    moves with the level, and with the current that goes with it, so the error is taken from the
+    curve measured on windows driven through the conveyor. Beyond the curve its end slopes hold."""
+    levels, errors = p.end_levels, p.end_errors
     level = np.asarray(level, dtype=float)
     low = errors[0] + (level - levels[0]) * (errors[1] - errors[0]) / (levels[1] - levels[0])
     high = errors[-1] + (level - levels[-1]) * (errors[-1] - errors[-2]) / (levels[-1] - levels[-2])
@@ -178,10 +182,10 @@ def sampling_error(p, level):
 
 
 def end_of_window(p, ix, window):
-    """HOLD - VREF once the ADC switch is open: VOUT at the switch's gate edge plus the sampling
-    error at that level."""
+    """HOLD - VREF once the ADC switch is open: VOUT at the hold gate's crossing plus the
+    end-of-window error at that level."""
     level = node_output(p, ix, window)
-    return level + sampling_error(p, level)
+    return level + end_error(p, level)
 
 
 # noise and range

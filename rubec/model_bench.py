@@ -13,7 +13,7 @@ from . import inl_post, model
 from .noise_post import SPECTRUM
 from .spicelog import operating_point_fallback
 from .traces import TraceError, crossing, read_table, sample
-from .windows import WINDOW, Schedule
+from .windows import Schedule
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -22,15 +22,18 @@ STEP_START = 10e-9        # the step runs' current edge
 STEP_SPAN = 118e-9
 STEP_GRID = 0.05e-9
 
-# column run: rest, test current out and in, conveyor at -8 and +8 uA, then the sampling windows
-COLUMN_WINDOWS = 11
-SAMPLING_WINDOWS = (0, 1, 2, 5, 6, 7, 8, 9, 10)
+# column run: rest, test current out and in, conveyor at -8 and +8 uA, then the conveyor over the swing
+# The test currents of windows 1 and 2 go straight into VOUT, which the hold does not stop, so
+# only windows driven through the conveyor give the end-of-window error.
+COLUMN_WINDOWS = 13
+END_WINDOWS = (0, 5, 6, 7, 8, 9, 10, 11, 12)
 
 # times in the column run, from the current step's start
 SLOPE_START = 3e-9        # after the 1 ns edge
-SLOPE_STOP = 98e-9        # before the ADC switch opens at 100.5 ns
+SLOPE_STOP = 98e-9        # before the test current and the window end
 PEDESTAL_AT = 3e-9
-HOLD_AT = 130e-9          # HOLD read once the ADC switch is open
+HOLD_AT = 140e-9          # HOLD read once the ADC switch is open, before the next reset
+RAMP_SPAN = (8e-9, 2e-9)  # VOUT's ramp fitted this long before the hold gate's crossing
 
 LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                         r"no such command|unable to open|undefined parameter|cannot open", re.I | re.M)
@@ -98,25 +101,49 @@ def column_windows(table, timing):
         start = timing[f"tw{index}"]
         step = start + timing["dnom"]
         reset_open = crossing(time, table["v(xtop.xcol.rst)"] / vdd, 0.5, start - 5e-9)
+        hold_close = crossing(time, table["v(xtop.xcol.hold)"] / vdd, 0.5, step + 50e-9, falling=False)
         adc_open = crossing(time, table["v(samp)"] / vdd, 0.5, step + 50e-9)
+        reset_again = crossing(time, table["v(xtop.xcol.rst)"] / vdd, 0.5, step + 50e-9, falling=False)
+
+        # HOLD is only worth reading on a held node that the ADC has let go of
+        if not hold_close < adc_open < step + HOLD_AT < reset_again:
+            raise BenchError(f"window {index}: the hold gate at {hold_close:g} s, the ADC switch at {adc_open:g} s, "
+                             f"the read at {step + HOLD_AT:g} s and the next reset at {reset_again:g} s are out of order")
+
+        def vout(at, step=step):
+            return sample(time, table["v(vout)"], step + at) - sample(time, table["v(vref)"], step + at)
+
         vref = sample(time, table["v(vref)"], step + HOLD_AT)
         windows.append({
             "open": reset_open - step,
+            "close": hold_close - step,
             "adc": adc_open - step,
+            "level": ramp_end(vout, hold_close - step),
             "hold": sample(time, table["v(hold)"], step + HOLD_AT) - vref,
-            "vout": lambda at, step=step: sample(time, table["v(vout)"], step + at) - sample(time, table["v(vref)"], step + at),
+            "vout": vout,
         })
     return windows
 
 
-def sampling_curve(windows):
-    """HOLD less VOUT at the ADC switch's gate edge against VOUT there, levels rising."""
-    levels = np.array([window["vout"](window["adc"]) for window in windows])
+def ramp_end(vout, close):
+    """VOUT - VREF at the hold gate's crossing, on the line through VOUT's ramp before it.
+
+    The steering switches move VOUT within a fraction of a nanosecond of the crossing, and the
+    table's points straddle that step, so a reading at the crossing itself would take an
+    arbitrary part of it. The whole step belongs to the end-of-window error."""
+    times = np.linspace(close - RAMP_SPAN[0], close - RAMP_SPAN[1], 13)
+    line = np.polynomial.Polynomial.fit(times, [vout(at) for at in times], 1)
+    return float(line(close))
+
+
+def end_curve(windows):
+    """HOLD less VOUT's ramp at the hold gate's crossing, against that level, levels rising."""
+    levels = np.array([window["level"] for window in windows])
     errors = np.array([window["hold"] for window in windows]) - levels
     order = np.argsort(levels)
     levels, errors = levels[order], errors[order]
     if not np.all(np.diff(levels) > 1e-3):
-        raise BenchError("two sampling windows end at the same level")
+        raise BenchError("two windows end at the same level")
     return levels, errors
 
 
@@ -150,17 +177,26 @@ def node_parameters(windows, test_current):
 
 
 # inl run
-def inl_comparison(p, table, close, schedule=Schedule()):
-    """The inl bench's inputs and outputs, and the model's outputs for the same windows.
+def inl_windows(table, schedule=Schedule()):
+    """The inl run's windows, from its reset gate's fall to its hold gate's rise, each timed from
+    its own current step."""
+    time = table["time"]
+    reset, hold = table[inl_post.RESET_GATE], table[inl_post.HOLD_GATE]
+    windows = []
+    for index in range(len(schedule.inputs)):
+        step = schedule.window_start(index)
+        opened = crossing(time, reset, inl_post.middle(reset), step - 20e-9)
+        held = crossing(time, hold, inl_post.middle(hold), schedule.window_end(index) - 20e-9, falling=False)
+        windows.append(model.Window(open=opened - step, close=held - step))
+    return windows
 
-    Each window opens where the inl run's reset gate crosses, and closes where the ADC switch's
-    gate crosses in the column run. The inl run keeps no ADC gate, and both decks drive it
-    alike, 100 ns after the current step."""
+
+def inl_comparison(p, table, schedule=Schedule()):
+    """The inl bench's inputs and outputs, and the model's outputs for the same windows."""
     inputs = np.array(schedule.inputs)
-    outputs, spans = inl_post.end_of_window(table, schedule)
-    opens = WINDOW - spans
-    predicted = np.array([float(model.end_of_window(p, ix, model.Window(open=start, close=close)))
-                          for ix, start in zip(inputs, opens)])
+    outputs, _ = inl_post.end_of_window(table, schedule)
+    predicted = np.array([float(model.end_of_window(p, ix, window))
+                          for ix, window in zip(inputs, inl_windows(table, schedule))])
     return inputs, outputs, predicted
 
 
@@ -185,10 +221,11 @@ def evaluate(folder, corner, temp_c, with_inl=False):
     spectrum = read_table(folder / "noise_spectrum.txt", [SPECTRUM])
 
     timing = deck_parameters(BENCHES / "model_column.sp", ["dnom", "itest", *(f"tw{index}" for index in range(COLUMN_WINDOWS))])
-    column = read_table(folder / "model_column.txt", ["v(vout)", "v(hold)", "v(vref)", "v(samp)", "v(xtop.xcol.rst)"])
+    column = read_table(folder / "model_column.txt",
+                        ["v(vout)", "v(hold)", "v(vref)", "v(samp)", "v(xtop.xcol.rst)", "v(xtop.xcol.hold)"])
     windows = column_windows(column, timing)
     node_voltage, node_charge, pedestal = node_parameters(windows, timing["itest"])
-    levels, errors = sampling_curve([windows[index] for index in SAMPLING_WINDOWS])
+    levels, errors = end_curve([windows[index] for index in END_WINDOWS])
 
     p = model.Parameters(
         corner=corner, temp_c=temp_c,
@@ -196,17 +233,17 @@ def evaluate(folder, corner, temp_c, with_inl=False):
         dc_current=dc["iz"],
         step_time=step_time, step_current=step_current,
         node_voltage=node_voltage, node_charge=node_charge, pedestal=pedestal,
-        sample_levels=levels, sample_errors=errors,
+        end_levels=levels, end_errors=errors,
         noise_frequency=next(iter(spectrum.values())), noise_density=spectrum[SPECTRUM])
 
     # the column at -8 and +8 uA: the model with each window's own times
     predicted, simulated = [], []
     for window, ix in ((windows[3], -8e-6), (windows[4], 8e-6)):
-        timed = model.Window(open=window["open"], close=window["adc"])
+        timed = model.Window(open=window["open"], close=window["close"])
         predicted.append(float(model.end_of_window(p, ix, timed)))
         simulated.append(window["hold"])
 
-    nominal = model.Window(open=windows[0]["open"], close=windows[0]["adc"])
+    nominal = model.Window(open=windows[0]["open"], close=windows[0]["close"])
 
     figures = {
         "agree_pct": model.agreement_pct(predicted, simulated),
@@ -229,19 +266,21 @@ def evaluate(folder, corner, temp_c, with_inl=False):
         "cnode_low_pf": (node_charge[1] - node_charge[0]) / (node_voltage[1] - node_voltage[0]) * 1e12,
         "cnode_high_pf": (node_charge[-1] - node_charge[-2]) / (node_voltage[-1] - node_voltage[-2]) * 1e12,
         "pedestal_mv": pedestal * 1e3,
-        "sample_pedestal_mv": float(model.sampling_error(p, 0.0)) * 1e3,
-        "sample_error_low_mv": errors[0] * 1e3,
-        "sample_error_high_mv": errors[-1] * 1e3,
-        "sample_error_span_mv": float(np.ptp(errors)) * 1e3,
+        "end_error_rest_mv": float(model.end_error(p, 0.0)) * 1e3,
+        "end_error_low_mv": errors[0] * 1e3,
+        "end_error_high_mv": errors[-1] * 1e3,
+        "end_error_span_mv": float(np.ptp(errors)) * 1e3,
         "reset_open_ns": nominal.open * 1e9,
         "window_close_ns": nominal.close * 1e9,
+        "adc_after_hold_ns": (windows[0]["adc"] - windows[0]["close"]) * 1e9,
         "column_op_fallback": operating_point_fallback(folder / "model_column.log"),
     }
 
     # the inl bench's 21 windows
     if with_inl:
-        inl_table = read_table(folder / "inl.txt", ["v(hold)", "v(vref)", inl_post.RESET_GATE, inl_post.DAC_GATE])
-        inputs, outputs, inl_predicted = inl_comparison(p, inl_table, nominal.close)
+        inl_table = read_table(folder / "inl.txt",
+                               ["v(hold)", "v(vref)", inl_post.RESET_GATE, inl_post.HOLD_GATE, inl_post.DAC_GATE])
+        inputs, outputs, inl_predicted = inl_comparison(p, inl_table)
         inl_bench = inl_post.inl_percent(inputs, outputs)
         inl_model = inl_post.inl_percent(inputs, inl_predicted)
         figures.update({
