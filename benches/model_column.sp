@@ -114,7 +114,7 @@ cbl x vyb 0.5p
 .nodeset v(xtop.xcol.xcomp.dp)={vdd} v(xtop.xcol.xcomp.dn)={vdd}
 + v(xtop.xcol.xcomp.xp)={vdd} v(xtop.xcol.xcomp.xn)={vdd}
 
-* A 1 ns step cap gave the same outputs as 0.25 ns within 0.15 mV in a third of the time.
+* A 1 ns step cap gave the same end-of-window curve as 0.25 ns within 0.03 mV at tt, in half the time.
 .tran 0.05n 4u 0 1n
 .control
 save v(vout) v(hold) v(vref) v(samp) v(xtop.xcol.rst) v(xtop.xcol.hold)
