@@ -2,6 +2,7 @@
 .param vdd=3.3 vddl=1.2
 .param dnom=1.5n
 .param toff=53u tw0=55u tw1=55.6u tw2=56.2u
+.csparam tw0={tw0} tw1={tw1} tw2={tw2}
 
 * The column comes first, as in the inl, drift and model decks, so that a mismatch
 * sample draws its devices alike in each of them.
@@ -98,24 +99,83 @@ save v(vdd) v(vddl) v(win) v(vout) v(hold) v(vref) v(cm) v(samp) v(xtop.xcol.rst
 
 * trtol by phase
 * With the logic's A devices on the deck, ngspice lowers trtol from 7 to 1 unless xtrtol is set.
-* We run the trim and the offset looser and keep 1 elsewhere. At 7 the power-up stopped at 0.54 us
-* with timestep too small (tt). In the windows, from 54.55 us (after the offset's hold is read, before
-* the ADC closes), 3 moved the end-of-window error by 0.0097 % FS at fast_cold and 7 by 0.008 % FS
-* at tt. Against 1 and a 50 ns cap throughout, every corner kept its code and its printed times,
-* the offsets moved by 0.06 nA at most and the end-of-window error by 0.008 % FS at most (slow_hot,
-* from a 10 ps shift in the first window's opening), in 6342 to 6658 points instead of 9554 to 9991
-* and 60 to 71 % of the CPU time. Each stop must be deleted before the resume, or it fires again at
-* once. The delete also drops the save list, which the running analysis has already taken.
-* The trim then went from 7 to 20: against 7, at the four corners every code held, the offsets
-* moved by 0.08 nA at most and the end-of-window error by 0.0003 % FS, in 11 to 17 % fewer points.
+* Each stop must be deleted before the resume, or it fires again at once. The delete also drops the
+* save list, which the running analysis has already taken.
+*
+* The power-up stays at 1. At 7 it stopped at 0.54 us with timestep too small (tt), at 3 at 0.49 us
+* (fast_cold), and with reltol 1e-3 at 0.53 us (tt), each time at xtop.xbias.np.
 stop when time > 5u
 run
 delete all
+
+* wait for the DAC reference, start, MSB step
+* offset_raw_na is read across the MSB step, during the comparator's kickback. At 200 it moved by 1 to 3 nA.
+set xtrtol=20
+stop when time > 25.6u
+resume
+delete all
+
+* rest of the trim
+* The comparator decides at 30.5 to 50.5 us. Run through them at 500, slow_hot and slow_cold kept their
+* last bit against a 25 mV input (code 33), the latch resolving in 6 steps. Guards at 100 give each
+* decision 17 to 24 steps in its first 4 ns (32 to 50 at 20). A guard opens 300 ns ahead of its clock
+* edge, because a short step just before an edge at 35.5 to 50.5 us moves the edge that the logic sees:
+* there ngspice misses the clock's ramp-end breakpoint and crosses the ramp in one step.
+set xtrtol=500
+foreach edge 30.5u 35.5u 40.5u 45.5u 50.5u
+  let guard = $edge - 300n
+  stop when time > $&guard
+  resume
+  delete all
+  set xtrtol=100
+  let guard = $edge + 300n
+  stop when time > $&guard
+  resume
+  delete all
+  set xtrtol=500
+end
+
+* last decision and offset
+* The last code is still settling when the offset window opens, and 500 there moved the offset by 0.04 nA.
 set xtrtol=20
 stop when time > 54.55u
 resume
 delete all
+
+* windows
+* 1 from 10 ns before each window opens until the ADC switch has opened in its hold, and in the second
+* window on through the reset's close, where reset_margin_ns is read. 100 between them.
+set xtrtol=100
+let guard = tw0 - 10n
+stop when time > $&guard
+resume
+delete all
 unset xtrtol
+let guard = tw0 + 125n
+stop when time > $&guard
+resume
+delete all
+set xtrtol=100
+let guard = tw1 - 10n
+stop when time > $&guard
+resume
+delete all
+unset xtrtol
+let guard = tw1 + 210n
+stop when time > $&guard
+resume
+delete all
+set xtrtol=100
+let guard = tw2 - 10n
+stop when time > $&guard
+resume
+delete all
+unset xtrtol
+let guard = tw2 + 125n
+stop when time > $&guard
+resume
+delete all
+set xtrtol=100
 resume
 
 * edges at half of the supply, read once it is up
