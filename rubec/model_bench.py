@@ -1,6 +1,7 @@
 """Model bench: block runs at the corner, the model's predictions, and the column on transistors."""
 
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -200,8 +201,21 @@ def inl_comparison(p, table, schedule=Schedule()):
     return inputs, outputs, predicted
 
 
-DECKS = ("model_dc.sp", "model_step.sp", "noise.sp", "model_column.sp")
+# Each group runs in order in one process at a time, and the groups run side by side. The column
+# deck and the inl deck take about three minutes each, the block decks together under one.
+DECK_GROUPS = (("model_dc.sp", "model_step.sp", "noise.sp"), ("model_column.sp",))
 INL_DECK = "inl.sp"
+
+
+def simulate_all(groups, folder, header, netlist):
+    """Every deck of every group; the first failure is raised once all have ended."""
+    def run(group):
+        for deck in group:
+            simulate(BENCHES / deck, folder, header, netlist)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        for done in [pool.submit(run, group) for group in groups]:
+            done.result()
 
 
 def evaluate(folder, corner, temp_c, with_inl=False):
@@ -306,8 +320,7 @@ def main(argv=None):
     except (KeyError, ValueError) as error:
         sys.exit(f"model bench: signoff's run environment is not set ({error})")
     try:
-        for deck in DECKS + ((INL_DECK,) if arguments.inl else ()):
-            simulate(BENCHES / deck, folder, header, netlist)
+        simulate_all(DECK_GROUPS + (((INL_DECK,),) if arguments.inl else ()), folder, header, netlist)
         _, figures = evaluate(folder, corner, temp_c, with_inl=arguments.inl)
     except (BenchError, TraceError, model.ModelError) as error:
         sys.exit(f"model bench: {error}")

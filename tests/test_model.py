@@ -331,3 +331,17 @@ def test_garbled_inl_run_fails(tmp_path):
     shutil.copy(CASES / "model_inl_garbled.txt", tmp_path / "inl.txt")
     with pytest.raises(TraceError, match="not finite|not numbers|columns"):
         read_table(tmp_path / "inl.txt", ["v(hold)", "v(vref)", "v(xtop.xcol.rst)", "v(xtop.xcol.hold)", "v(xtop.xcol.xdac.pg)"])
+
+
+def test_a_failing_deck_fails_the_bench_after_the_others_end(monkeypatch, tmp_path):
+    ran = []
+
+    def fake(deck, folder, header, netlist):
+        ran.append(deck.name)
+        if deck.name == "model_column.sp":
+            raise model_bench.BenchError("model_column.sp: ngspice failed")
+
+    monkeypatch.setattr(model_bench, "simulate", fake)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.simulate_all(model_bench.DECK_GROUPS + (("inl.sp",),), tmp_path, "h", "n")
+    assert sorted(ran) == sorted(["model_dc.sp", "model_step.sp", "noise.sp", "model_column.sp", "inl.sp"])
