@@ -1,7 +1,7 @@
 RUBEC design review
 ===================
 
-The plan was reviewed against the specification before design work, by hand arithmetic and without simulation. Each finding below changed the plan. The last column names the test or run in this repository that shows the case, or says plainly that its part is not built yet. Its figures come from the signoff run on e7645bc that the README names, with the conveyor and the DAC extracted, unless a figure says otherwise.
+The plan was reviewed against the specification before design work, by hand arithmetic and without simulation. Each finding below changed the plan. The last column names the test or run in this repository that shows the case, or says plainly that its part is not built yet. Its figures come from the signoff run on e7645bc, with the conveyor and the DAC extracted, unless a figure says otherwise. That run came before the column ended its own window, and the last section's figures come from the run on 48f7093 that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ The first cut (commit a8882fe) was reviewed as netlists and waveforms, with tria
 Review of the signed-off column
 -------------------------------
 
-The signed-off column (commit dfd8536) was run again beyond its own benches: the inl bench at ten mismatch samples of slow_cold, a DC search for each sample's trim code followed by a temperature change with the code held, the comparator at 100 samples, and a reading of the plan for an array of columns and a power-down. The first four findings are closed below. Figures come from the signoff run on e7645bc that the README names (conveyor and DAC extracted, the other cells from their schematics) unless a figure names another run.
+The signed-off column (commit dfd8536) was run again beyond its own benches: the inl bench at ten mismatch samples of slow_cold, a DC search for each sample's trim code followed by a temperature change with the code held, the comparator at 100 samples, and a reading of the plan for an array of columns and a power-down. The first four findings are closed below. Figures come from the signoff run on e7645bc (conveyor and DAC extracted, the other cells from their schematics) unless a figure names another run.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,43 @@ The signed-off column (commit dfd8536) was run again beyond its own benches: the
      - Blocks the power-down mode when it is built
      - Not done in this cut, because the power-down mode is not built.
      - Open.
+
+Review of the column over mismatch and temperature
+--------------------------------------------------
+
+The column signed off over mismatch and temperature (commit 1f84fe8) was run again from a clean clone and beyond its own benches: the inl bench at twenty new samples of slow_cold, the same bench with the ADC load's gate replaced by an ideal switch, the drift bench at twenty new samples of three corners, the top bench at six samples of tt and slow_cold, and the thermal noise of rhigh and rppd. Each finding below is answered in this cut, and a figure that stays short of its aim says so in its row. Figures come from the signoff run on 48f7093 that the README names unless a figure names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - R17
+     - Half of the INL came from the ADC load's gate opening on a node that still slewed. With an ideal switch in its place the nominal INL fell from 0.225, 0.316, 0.218 and 0.318 to 0.112, 0.088, 0.132 and 0.152 % FS at tt, slow_hot, fast_cold and slow_cold, and twenty new samples of slow_cold read up to 0.479 % FS.
+     - The column's INL margin over mismatch was spent by a switch that it does not own
+     - The column ends its own window. A steering pair in rubec_integ takes Z off VOUT into a dump node D when int_hold rises, so VOUT stands still before the ADC's gate opens 10 ns later. D is held near Y by a third pair of followers in the conveyor, driven from its own shifter nodes, with their drains on VDD and VSS, so the dumped current never reaches VREF or VY, which an array shares (R15). The pair is 0.6/1.2 µm, the best of eight sizings over the corners. The ADC load is unchanged. Its own pedestal still bends by about 2.3 mV over the swing at fast_cold on a still node, which the old slewing error had partly cancelled, so fast_cold is now the corner with the least margin (doc/design_failures.md, datasheet INL over mismatch).
+     - Rows inl (0.170, 0.207, 0.314 and 0.220 % FS at tt, slow_hot, fast_cold and slow_cold) and inl_mismatch (worst 0.386 % FS of ten samples at slow_cold) in the signoff run on 48f7093. ``make mismatch`` on 99d65e5, SIGNOFF PASS: worst samples 0.283, 0.355, 0.444 and 0.456 % FS over 10, 20, 10 and 20 samples, means 0.225, 0.229, 0.334 and 0.287 % FS. The aims of 0.25 % FS nominal and 0.4 % FS worst are missed at fast_cold and slow_cold, listed in signoff/pending with the attempts in doc/design_failures.md.
+   * - R18
+     - A shared ADC could not take the columns in turn. The reset closed one shifter delay after win fell, so the ADC had to sample each column at the instant its window closed, and a column read 1 µs later gave VREF.
+     - The specification's shared ADC could serve one column at a time
+     - The logic gets an input clr and an output int_hold. In normal mode win high integrates, win low with clr high resets and win low with clr low holds, all by gates. The trim keeps int_hold low and is unchanged. The README's port table gives the rules: clr high for at least 25 ns before win rises, clr falling while win is high, and the ADC free to sample from 10 ns after win falls until clr rises. The hold is limited by the comparator's floating tail, which pulls a held VOUT at 2.17 V up by up to 0.36 mV in 2 µs. A precharged tail cured that but raised the kickback from 5 to 9 mV to 10 to 16 mV, past what the drift row could hold, so it was not kept. At ff, 85 C the hold reads 0.057 % FS, listed in signoff/pending.
+     - Row hold at every corner: 0.041, 0.041, 0.045 and 0.024 % FS (at most 0.05). Row recovery with 25 ns resets and 20 ns holds: at most 0.054 % FS. The Icarus testbench (2592 checks, 0 failures), the reset test and the routed flow (slack 0.297 and 0.124 ns). All in the signoff run on 48f7093. The hold at ff, 85 C, 0.057 % FS, is listed in signoff/pending.
+   * - R19
+     - The locked reasons for trim_range and trim_step said that the DAC step scales with the shared bias current, which R11's fix made untrue.
+     - A locked reason that no longer held
+     - The lock now says that away from typical the trim is judged by its result, trimmed_offset. signoff/rubec.limits.toml is an exact copy of it.
+     - The lock check of ``signoff run`` in ``.ci/run`` (48f7093, PASS).
+   * - R20
+     - The mismatch sweep's row model_inl_mismatch failed at one slow_cold sample, and signoff/pending did not say so.
+     - An unmet figure off the list
+     - Every figure of ``make mismatch`` or ``make crossings`` that misses stands in signoff/pending's comments with its figure and run, beside the stretch row.
+     - ``.ci/run`` prints signoff/pending. Its comments now hold the hold's miss at the fast hot crossings and the INL aims that are not met. ``make mismatch`` on 99d65e5 missed no row of its own.
+   * - R21
+     - ``.ci/run`` took about 1770 s on 8 cores on a clean clone, before five more cells are drawn.
+     - CI at the edge of its 30-minute aim
+     - The top bench's trtol follows the phase: 1 for the power-up and across each window's edges and its hold, 20 for the MSB step and the offset, and 500 through the rest of the trim with 100 around each of the comparator's decisions. Run beside the old schedule on the new deck, every printed figure was the same to the last printed digit at the four corners, and each run took 16 to 17 % less wall time on a loaded machine. On the old deck the same schedule took 25 to 28 % fewer iterations. The hold bench and the longer inl and model decks then took more than that back, so the model bench now runs its column and inl decks beside its block decks (the same figures at tt, 184 s against 404 s), and the rows with the longest runs start first, because signoff started the runs in the order of their rows and the model bench with the inl deck had run alone at the end.
+     - ``.ci/run`` on clean clones with an empty HOME and 8 cores: 2180 s on 48f7093 (spec 1651 s, faults 460 s), then 1800 s on a383246 (spec 1408 s, faults 336 s), both SIGNOFF PASS on all four configurations with the same values.csv. CI meets its 30 minutes with nothing to spare, so the room for five more drawn cells is not won here: the hold bench and the steering's extra edges in the inl and model decks took what the top bench gave back.

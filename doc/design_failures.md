@@ -65,3 +65,4 @@ Each note gives what failed while building the first cut, its cause and the fix.
 - **The drift row's band missed the kickback at fast_cold.** The drift post took the comparator's kickback as 7 mV, its tt figure, but the comp bench reads 8.9 mV at fast_cold (5.2 to 6.8 mV at the other corners). Fix: the band is 9 mV plus three sigma of the 5 mV limit, 24 mV in all, so the row is stricter than before. On the ten samples of each corner its worst went from 40.5 to 42.0 nA at tt.
 - **A spine line met another.** With the dump followers drawn, the conveyor's layout stopped with "spine lines of VSS and VDD meet". Cause: the two supplies shared one spine column, VSS reached only from the NMOS rows at the bottom and VDD only from the PMOS rows at the top, and the followers' drains now take VDD from an NMOS row and VSS from a PMOS row. Fix: each supply has a column of its own.
 - **The hold bench's edges read against an unsaved supply.** The first hold run failed every measure, because the deck normalised the hold gate to v(vdd), which it had not saved. Fix: the deck saves v(vdd).
+- **Sign-off over its 30 minutes again.** `.ci/run` on 48f7093 took 2180 s on 8 cores, 1651 s of it the spec check and 460 s the faults, although the top bench's runs were 16 to 17 % shorter. Cause: the hold bench came on top, the inl deck and the model's column deck gained an edge in every window, and the model bench with the inl deck, about 7 minutes a corner, started last, because signoff started the runs in the order of their rows and its row was the last. The mirror-width fault's model runs also went two at a time. Fix: the model bench runs its column deck and the inl deck beside its block decks (at tt 184 s against 404 s, every figure the same), and the rows with the longest runs come first. `.ci/run` on a383246 took 1800 s (spec 1408 s, faults 336 s), with the same values.csv.
