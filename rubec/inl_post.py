@@ -17,17 +17,23 @@ HOLD_GATE = "v(xtop.xcol.hold)"
 DAC_GATE = "v(xtop.xcol.xdac.pg)"
 
 
+def gate_edges(table, schedule=Schedule()):
+    """Times at which the reset gate falls and the hold gate rises, for each input."""
+    time, reset, hold = table["time"], table[RESET_GATE], table[HOLD_GATE]
+    opened = [crossing(time, reset, middle(reset), schedule.window_start(index) - 20e-9)
+              for index in range(len(schedule.inputs))]
+    held = [crossing(time, hold, middle(hold), schedule.window_end(index) - 20e-9, falling=False)
+            for index in range(len(schedule.inputs))]
+    return np.array(opened), np.array(held)
+
+
 def end_of_window(table, schedule=Schedule()):
     """Output (hold - VREF), and the window from the reset gate's fall to the hold gate's rise, for each input."""
     time = table["time"]
-    outputs, windows = [], []
-    for index in range(len(schedule.inputs)):
-        read = schedule.read_time(index)
-        outputs.append(sample(time, table["v(hold)"], read) - sample(time, table["v(vref)"], read))
-        opened = crossing(time, table[RESET_GATE], middle(table[RESET_GATE]), schedule.window_start(index) - 20e-9)
-        held = crossing(time, table[HOLD_GATE], middle(table[HOLD_GATE]), schedule.window_end(index) - 20e-9, falling=False)
-        windows.append(held - opened)
-    return np.array(outputs), np.array(windows)
+    outputs = [sample(time, table["v(hold)"], read) - sample(time, table["v(vref)"], read)
+               for read in map(schedule.read_time, range(len(schedule.inputs)))]
+    opened, held = gate_edges(table, schedule)
+    return np.array(outputs), held - opened
 
 
 def middle(gate):

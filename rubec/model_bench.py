@@ -181,15 +181,9 @@ def node_parameters(windows, test_current):
 def inl_windows(table, schedule=Schedule()):
     """The inl run's windows, from its reset gate's fall to its hold gate's rise, each timed from
     its own current step."""
-    time = table["time"]
-    reset, hold = table[inl_post.RESET_GATE], table[inl_post.HOLD_GATE]
-    windows = []
-    for index in range(len(schedule.inputs)):
-        step = schedule.window_start(index)
-        opened = crossing(time, reset, inl_post.middle(reset), step - 20e-9)
-        held = crossing(time, hold, inl_post.middle(hold), schedule.window_end(index) - 20e-9, falling=False)
-        windows.append(model.Window(open=opened - step, close=held - step))
-    return windows
+    opened, held = inl_post.gate_edges(table, schedule)
+    steps = [schedule.window_start(index) for index in range(len(schedule.inputs))]
+    return [model.Window(open=start - step, close=end - step) for start, end, step in zip(opened, held, steps)]
 
 
 def inl_comparison(p, table, schedule=Schedule()):
