@@ -97,7 +97,7 @@ make test
 
 CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test`, prints `signoff/pending` and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`. `make crossings` runs every short bench, the recovery bench and the top bench once at the seven crossings of the specification's ranges (sweeps/crossings.toml, about 25 minutes on 5 cores, outside CI); `python3 doc/crossings_table.py --commit SHA` types its table into the datasheet. `make mismatch` runs the model bench, which runs the inl deck as well, at twenty mismatch samples of slow_hot and slow_cold and ten of tt and fast_cold (sweeps/model_mismatch.toml, about 90 minutes on 6 cores, outside CI). `make drift-logic` runs the top bench and the drift bench on the same ten samples at tt and prints the logic's codes and offsets beside the DC search's (about 7 minutes on 4 cores, outside CI). `make rtl-bench` runs the trim logic's Icarus testbench and reset test, and `make flow` the stock OpenROAD flow in build/flow.
 
-Every transient bench sets its largest step on purpose, with the reason in the deck. The top bench, for example, runs on KLU with a 200 ns cap and sets trtol by phase: 1 for the power-up and across each window's edges and its hold, 20 for the MSB step and the offset, and 500 for the rest of the trim with 100 around each comparator decision. The whole of `.ci/run` on a383246 took 1800 s (30 minutes) on 8 cores, layout, tests and the four configurations included, which meets the specification's aim of 30 minutes with no time to spare. The spec check of signoff/rubec.toml took 1408 s of it and its three planted faults 336 s. On 48f7093, before the model bench ran its decks side by side and the rows were reordered, it took 2180 s (spec 1651 s, faults 460 s). It was not timed on fewer cores.
+Every transient bench sets its largest step on purpose, with the reason in the deck. The top bench, for example, runs on KLU with a 200 ns cap and sets trtol by phase: 1 for the power-up and across each window's edges and its hold, 20 for the MSB step and the offset, and 500 for the rest of the trim with 100 around each comparator decision. The whole of `.ci/run` on a383246 took 1800 s (30 minutes) on 8 cores, layout, tests and the four configurations included, at the specification's aim of 30 minutes with no time to spare. The same run on c718ef6, which only moves the inl run's gate edges into one function, took 1847 s (spec 1389 s, faults 400 s), so the run sits at or just above 30 minutes. The spec check of signoff/rubec.toml took 1408 s of it and its three planted faults 336 s. On 48f7093, before the model bench ran its decks side by side and the rows were reordered, it took 2180 s (spec 1651 s, faults 460 s). It was not timed on fewer cores.
 
 ## Logic ports
 
