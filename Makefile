@@ -16,9 +16,10 @@ build/rtl/rubec_trim_cosim.vvp: rtl/rubec_trim.sv rtl/rubec_trim_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s rubec_trim_cosim -o $@ rtl/rubec_trim.sv rtl/rubec_trim_cosim.sv
 
-# GDS and PNG of the drawn conveyor and trim DAC, in build/layout
+# GDS and PNG of each drawn cell, in build/layout, one script a cell, one at a time
+LAYOUT_CELLS := rubec_ccii rubec_dac
 layout:
-	$(KLAYOUT_PYTHON) layout/rubec_layout.py
+	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
 
 stimulus:
 	$(PYTHON) -m rubec.windows > benches/inl_stimulus.sp

@@ -130,7 +130,7 @@ A column controller keeps these rules, which the hold, recovery and top benches 
 
 | Path | Contents |
 |---|---|
-| layout/ | `rubec_layout.py`, the klayout.db script that draws rubec_ccii and rubec_dac |
+| layout/ | `rubec_draw.py`, the kit's device calls, rows, rings and spine that the cells share, and one klayout.db script a drawn cell (`rubec_ccii.py`, `rubec_dac.py`) |
 | spice/ | one subcircuit a cell, and the assemblies rubec_column and rubec_top. `rubec_dac.sp` is typed out by `spice/rubec_dac.py`, which is the file to edit |
 | rtl/, tb/ | the trim logic and its d_cosim wrapper; its Icarus testbench and reset test |
 | benches/ | ngspice decks for every row, the model's block decks, the bench loads and the logic's co-simulation subcircuit |
