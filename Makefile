@@ -17,7 +17,7 @@ build/rtl/rubec_trim_cosim.vvp: rtl/rubec_trim.sv rtl/rubec_trim_cosim.sv
 	iverilog -g2012 -Wall -s rubec_trim_cosim -o $@ rtl/rubec_trim.sv rtl/rubec_trim_cosim.sv
 
 # GDS and PNG of each drawn cell, in build/layout, one script a cell, one at a time
-LAYOUT_CELLS := rubec_ccii rubec_dac
+LAYOUT_CELLS := rubec_ccii rubec_dac rubec_bias rubec_ls_up rubec_ls_dn rubec_integ rubec_comp
 layout:
 	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
 

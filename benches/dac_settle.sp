@@ -21,8 +21,8 @@ rhigh vdd dhigh 1k
 xdac vdd 0 x ib dlow dlow dlow dlow dlow d5 dhigh dhigh dhigh dhigh dhigh b5 rubec_dac
 
 * The step cap is 20 ns on the short ramp and a 5000th of the ramp on the long one, where the
-* supply moves slowly. On the 1 ms ramp at tt 200 ns gave 0.649665 nA against 0.649683 nA with
-* 20 ns, and both ramps ran in 36 s, where a 1 ms ramp at 20 ns took 8.5 minutes in the signoff run.
+* supply moves slowly. On the 1 ms ramp at tt, with the MSB step at 8.8 us, 200 ns gave 1.73853 nA
+* against 1.73846 nA with 20 ns, in 11 s against 92 s.
 .save i(vx) v(vdd)
 .tran 10n {tstop} 0 {max(20n, ramp / 5000)}
 
@@ -30,8 +30,9 @@ xdac vdd 0 x ib dlow dlow dlow dlow dlow d5 dhigh dhigh dhigh dhigh dhigh b5 rub
 run
 
 * times from VDD passing 3.0 V
+* rst_n is released at 5.0 us and the MSB step integrates from 3.8 us after that.
 meas tran t_supply when v(vdd)=3.0 rise=1
-let t_msb = t_supply + 22.5u
+let t_msb = t_supply + 8.8u
 let t_final = t_supply + 79u
 meas tran i_msb find i(vx) at=t_msb
 meas tran i_final find i(vx) at=t_final

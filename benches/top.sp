@@ -1,7 +1,7 @@
 * RUBEC top: power-up, trim by the logic, offset, windows at -8, 0 and +8 uA
 .param vdd=3.3 vddl=1.2
 .param dnom=1.5n
-.param toff=53u tw0=55u tw1=55.6u tw2=56.2u
+.param toff=39.3u tw0=41.3u tw1=41.9u tw2=42.5u
 .csparam tw0={tw0} tw1={tw1} tw2={tw2}
 
 * The column comes first, as in the inl, drift and model decks, so that a mismatch
@@ -32,12 +32,12 @@ rbl x vyb 10meg
 cbl x vyb 0.5p
 
 * clock, reset and start
-* The trim waits until the DAC's reference has settled, about 15 us after power-up.
-vclk clksrc 0 pulse(0 {vddl} 18.5u 1n 1n 499n 1u)
+* The trim waits until the DAC's reference has settled, 5 us after VDD passes 3.0 V.
+vclk clksrc 0 pulse(0 {vddl} 4.8u 1n 1n 499n 1u)
 rclk clksrc clk 1k
-vrstn rstnsrc 0 pwl(0 0 19.7u 0 19.701u {vddl})
+vrstn rstnsrc 0 pwl(0 0 6u 0 6.001u {vddl})
 rrstn rstnsrc rstn 1k
-vstart startsrc 0 pwl(0 0 20.2u 0 20.201u {vddl} 22.2u {vddl} 22.201u 0)
+vstart startsrc 0 pwl(0 0 6.5u 0 6.501u {vddl} 8.5u {vddl} 8.501u 0)
 rstart startsrc start 1k
 
 * win and clr
@@ -93,7 +93,7 @@ xlogic vddl 0 clk rstn start win clr cmpout code0 code1 code2 code3 code4 code5 
 * moved the trimmed offset by 0.001 nA and the end-of-window error by 0.0001 % FS, in 5938 points
 * instead of 6650.
 .option klu
-.tran 1n 56.8u 0 200n
+.tran 1n 43.1u 0 200n
 .control
 save v(vdd) v(vddl) v(win) v(vout) v(hold) v(vref) v(cm) v(samp) v(xtop.xcol.rst) v(xtop.xcol.hold) v(xtop.xcol.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(done) v(xtop.xcol.xdac.pg)
 
@@ -111,18 +111,18 @@ delete all
 * wait for the DAC reference, start, MSB step
 * offset_raw_na is read across the MSB step, during the comparator's kickback. At 200 it moved by 1 to 3 nA.
 set xtrtol=20
-stop when time > 25.6u
+stop when time > 11.9u
 resume
 delete all
 
 * rest of the trim
-* The comparator decides at 30.5 to 50.5 us. Run through them at 500, slow_hot and slow_cold kept their
+* The comparator decides at 16.8 to 36.8 us. Run through them at 500, slow_hot and slow_cold kept their
 * last bit against a 25 mV input (code 33), the latch resolving in 6 steps. Guards at 100 give each
 * decision 17 to 24 steps in its first 4 ns (32 to 50 at 20). A guard opens 300 ns ahead of its clock
-* edge, because a short step just before an edge at 35.5 to 50.5 us moves the edge that the logic sees:
+* edge, because a short step just before an edge at 21.8 to 36.8 us moves the edge that the logic sees:
 * there ngspice misses the clock's ramp-end breakpoint and crosses the ramp in one step.
 set xtrtol=500
-foreach edge 30.5u 35.5u 40.5u 45.5u 50.5u
+foreach edge 16.8u 21.8u 26.8u 31.8u 36.8u
   let guard = $edge - 300n
   stop when time > $&guard
   resume
@@ -138,7 +138,7 @@ end
 * last decision and offset
 * The last code is still settling when the offset window opens, and 500 there moved the offset by 0.04 nA.
 set xtrtol=20
-stop when time > 54.55u
+stop when time > 40.85u
 resume
 delete all
 
@@ -191,51 +191,51 @@ meas tran cm_end find v(cm) at=11.1u
 let cnode = 1u * 1u / (cm_end - cm_start)
 
 * untrimmed offset from the MSB step, code 32
-meas tran t_open_msb when gate=0.5 fall=1 td=20u
-meas tran t_strobe_msb when strobe=0.5 rise=1 td=20u
+meas tran t_open_msb when gate=0.5 fall=1 td=6.3u
+meas tran t_strobe_msb when strobe=0.5 rise=1 td=6.3u
 meas tran vout_msb find v(vout) at=t_strobe_msb
 meas tran vref_msb find v(vref) at=t_strobe_msb
 let offset_raw = -cnode * (vout_msb - vref_msb) / (t_strobe_msb - t_open_msb)
 
 * DAC gate from the MSB step to the trim's end, the slowest node after power-up
 meas tran pg_msb find v(xtop.xcol.xdac.pg) at=t_strobe_msb
-meas tran pg_end find v(xtop.xcol.xdac.pg) at=52.8u
+meas tran pg_end find v(xtop.xcol.xdac.pg) at=39.1u
 let dac_gate_drift_mv = abs(pg_end - pg_msb) * 1e3
 
 * trim result
-meas tran vddl_end find v(vddl) at=52.8u
-meas tran bit0 find v(code0) at=52.8u
-meas tran bit1 find v(code1) at=52.8u
-meas tran bit2 find v(code2) at=52.8u
-meas tran bit3 find v(code3) at=52.8u
-meas tran bit4 find v(code4) at=52.8u
-meas tran bit5 find v(code5) at=52.8u
-meas tran done_end find v(done) at=52.8u
+meas tran vddl_end find v(vddl) at=39.1u
+meas tran bit0 find v(code0) at=39.1u
+meas tran bit1 find v(code1) at=39.1u
+meas tran bit2 find v(code2) at=39.1u
+meas tran bit3 find v(code3) at=39.1u
+meas tran bit4 find v(code4) at=39.1u
+meas tran bit5 find v(code5) at=39.1u
+meas tran done_end find v(done) at=39.1u
 let half = vddl_end / 2
 let code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half) + 32 * (bit5 gt half)
 
 * trimmed offset, 1 us at zero input
-meas tran t_open_off when gate=0.5 fall=1 td=52.9u
-meas tran t_end_off when held=0.5 rise=1 td=52.9u
-meas tran vhold_off find v(hold) at=54.5u
-meas tran vref_off find v(vref) at=54.5u
+meas tran t_open_off when gate=0.5 fall=1 td=39.2u
+meas tran t_end_off when held=0.5 rise=1 td=39.2u
+meas tran vhold_off find v(hold) at=40.8u
+meas tran vref_off find v(vref) at=40.8u
 let offset_trim = -cnode * (vhold_off - vref_off) / (t_end_off - t_open_off)
 
 * windows at -8, 0 and +8 uA
-meas tran t_open_w0 when gate=0.5 fall=1 td=54.9u
-meas tran t_open_w1 when gate=0.5 fall=1 td=55.5u
-meas tran t_open_w2 when gate=0.5 fall=1 td=56.1u
-meas tran t_end_w0 when held=0.5 rise=1 td=54.9u
-meas tran t_end_w1 when held=0.5 rise=1 td=55.5u
-meas tran t_end_w2 when held=0.5 rise=1 td=56.1u
-meas tran t_adc_w1 when adc=0.5 fall=1 td=55.5u
-meas tran vhold_w0 find v(hold) at=55.15u
-meas tran vhold_w1 find v(hold) at=55.75u
-meas tran vhold_w2 find v(hold) at=56.5u
-meas tran vref_w find v(vref) at=56.5u
-meas tran t_close_w1 when gate=0.5 rise=1 td=55.65u
+meas tran t_open_w0 when gate=0.5 fall=1 td=41.2u
+meas tran t_open_w1 when gate=0.5 fall=1 td=41.8u
+meas tran t_open_w2 when gate=0.5 fall=1 td=42.4u
+meas tran t_end_w0 when held=0.5 rise=1 td=41.2u
+meas tran t_end_w1 when held=0.5 rise=1 td=41.8u
+meas tran t_end_w2 when held=0.5 rise=1 td=42.4u
+meas tran t_adc_w1 when adc=0.5 fall=1 td=41.8u
+meas tran vhold_w0 find v(hold) at=41.45u
+meas tran vhold_w1 find v(hold) at=42.05u
+meas tran vhold_w2 find v(hold) at=42.8u
+meas tran vref_w find v(vref) at=42.8u
+meas tran t_close_w1 when gate=0.5 rise=1 td=41.95u
 let winlevel = v(win) / vddl_end
-meas tran t_win_w1 when winlevel=0.5 rise=1 td=55.5u
+meas tran t_win_w1 when winlevel=0.5 rise=1 td=41.8u
 let win_delay_ns = (t_open_w1 - t_win_w1) * 1e9
 let reset_margin_ns = (t_close_w1 - t_adc_w1) * 1e9
 let window0 = t_end_w0 - t_open_w0

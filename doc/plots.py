@@ -28,8 +28,8 @@ CORNERS = ("tt", "slow_hot", "fast_cold", "slow_cold")
 CODE_BITS = tuple(f"v(code{bit})" for bit in range(6))
 STROBE = "v(xtop.xcol.strobe)"
 TRIM_TRACES = ("v(vdd)", "v(vddl)", "v(vout)", "v(vref)", *CODE_BITS, "v(done)", RESET_GATE, STROBE)
-TRIM_SPAN = (20e-6, 55e-6)
-CODE_READ = 52.8e-6    # where the top bench reads code_final
+TRIM_SPAN = (6.3e-6, 41.3e-6)
+CODE_READ = 39.1e-6    # where the top bench reads code_final
 VCMP_BELOW_VREF = 20e-3
 
 TRADE_AREAS_UM2 = (10, 20, 30, 40, 50, 60, 70, 80)
@@ -164,7 +164,7 @@ def draw_trim(args):
     table = read_pairs(folder / "trim_trace.txt", TRIM_TRACES)
     steps = trim_steps(table)
     if len(steps) != 6:
-        raise TraceError(f"{folder}: {len(steps)} strobes between 20 and 55 us, not the trim's six")
+        raise TraceError(f"{folder}: {len(steps)} strobes between {TRIM_SPAN[0] * 1e6:g} and {TRIM_SPAN[1] * 1e6:g} us, not the trim's six")
 
     # the decoded code must be the one that the bench printed
     code = trim_code(table)

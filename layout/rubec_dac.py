@@ -1,54 +1,62 @@
-"""Draws the trim DAC (rubec_dac) from the kit's PCells: its bias rows and its source and sink arrays."""
+"""Draws the trim DAC (rubec_dac) from the kit's PCells: its source array with the switches and the PMOS bias, and its NMOS row."""
 
 import math
 import sys
 
 from rubec_draw import (METAL2, METAL3, NTAP_WIDTH, PSD, PTAP_WIDTH, RING_MARGIN, SPINE_PITCH, SPINE_WIDTH, TRACK_PITCH,
-                        TRACK_WIDTH, UNIT_GAP, VIA, VIA2, Unit, build_block, draw_ring, draw_tap_row, groups_of, lift,
+                        TRACK_WIDTH, UNIT_GAP, VIA, VIA2, Group, Row, Unit, build_block, draw_ring, draw_tap_row, lift,
                         ordered, strap_gate, strap_strip, tie_dummy, tie_ring, write)
 
 # a grid row that holds a tap across an array
 TAP = "tap"
 
 
+class Column:
+    """One column of an array: its width with the gap after it, the Metal3 lines over it and its rails."""
+
+    def __init__(self, width, lines=None, rails=()):
+        self.width, self.lines, self.rails = width, dict(lines or {}), list(rails)
+
+
 class Array:
-    """Cells on a grid, every other row flipped, so that two rows share each channel.
+    """Cells on a grid of columns, every other row flipped, so that two rows share each channel.
 
     Sources and drains of a row pair meet in one channel and gates of the next pair in another.
-    Strip nets that start with a dot stay inside their cell. Nets in lines reach, by a short stub
-    in their channel, a Metal3 line over every column, and the lines are strapped together below
-    the array. This keeps the long horizontal tracks off OUT, which is the conveyor's X node. The
-    gates in private take a stub level of their own row, because they differ from row to row.
-    Dummies tie to Metal3 rail lines, never to a channel, so that a channel only carries nets of
-    real devices. Tap rows across the array keep every device within the latch-up distance of a tie.
-    Straps are stacked bottom up as listed in straps, and each entry that names the rail draws a
-    shield track to the spine.
+    Nets that a column names among its lines reach, by a short stub in their channel, a Metal3 line
+    over that column, and the lines of a net are strapped together below the array. Nets in private
+    take a stub level of their own row, because they differ from cell to cell; the rest share one
+    level a channel. Nets in short have a line in one column only, which runs from the array's lower
+    edge, where its pin is, up to its stubs and no further. In a channel the own stubs lie nearest
+    their rows and the quiet bias nets farthest from them. Dummies tie to Metal3 rails, never to a
+    channel, so that a channel only carries nets of real devices. Tap rows across the array keep every
+    device within the latch-up distance of a tie. Straps are stacked bottom up as listed in straps,
+    and each entry that names the rail draws a shield track to the spine.
     """
 
-    def __init__(self, grid, pitch, lines, private, rails, tap, rail, straps=None):
-        self.grid, self.pitch, self.lines, self.private, self.rails = grid, pitch, lines, private, rails
-        self.tap, self.rail = tap, rail
-        self.order = straps or list(lines)
+    def __init__(self, grid, columns, private, tap, rail, straps, short=(), ports=(), quiet=()):
+        self.grid, self.columns, self.private, self.tap, self.rail = grid, columns, private, tap, rail
+        self.order, self.short, self.ports, self.quiet = straps, set(short), set(ports), set(quiet)
 
     def thickness(self):
         return PTAP_WIDTH if self.tap == "ptap1" else NTAP_WIDTH
 
     def straps(self):
-        return len(self.order) * TRACK_PITCH + 1.0 if self.lines else 0.0
+        return len(self.order) * TRACK_PITCH + 1.0
+
+    def inner(self):
+        return sum(column.width for column in self.columns) - UNIT_GAP
 
     def width(self):
-        return self.columns() * self.pitch - UNIT_GAP + 0.6 + 2 * (RING_MARGIN + self.thickness())
-
-    def columns(self):
-        return len(next(row for row in self.grid if row != TAP))
+        return self.inner() + 0.6 + 2 * (RING_MARGIN + self.thickness())
 
     def needs(self, row):
         real = [unit for cell in row for _, unit in cell if not unit.dummy]
+        private = lambda nets: max([sum(net in self.private for net in nets)] + [0])
         gates = ordered(net for unit in real for net in unit.gate_nets if net not in self.private)
-        stubs = max([sum(net in self.private for net in unit.gate_nets) for unit in real] + [0])
-        strips = ordered(net for unit in real for net in unit.strip_nets if not net.startswith("."))
-        local = any(net.startswith(".") for unit in real for net in unit.strip_nets)
-        return gates, stubs, strips, local
+        strips = ordered(net for unit in real for net in unit.strip_nets if net not in self.private)
+        stubs = max([private(unit.gate_nets) for unit in real] + [0])
+        own = max([private(unit.strip_nets) for unit in real] + [0])
+        return gates, stubs, strips, own
 
     def flips(self):
         """Device rows alternate, starting upright; a tap row keeps the alternation going across it."""
@@ -69,9 +77,9 @@ class Array:
                 return "outer", [], []
             if needs[number] is None:
                 return "tap", [], []
-            gates, stubs, strips, local = needs[number]
+            gates, stubs, strips, own = needs[number]
             if facing_up != flips[number]:
-                return "strip", [("local", number)] if local else [], strips
+                return "strip", [("drain", number, k) for k in range(own)], strips
             return "gate", [("stub", number, k) for k in range(stubs)], gates
 
         found = []
@@ -80,13 +88,23 @@ class Array:
             high, own_high, shared_high = side(above, False)
             if "outer" not in (low, high) and "tap" not in (low, high) and low != high:
                 raise RuntimeError(f"rows {above - 1} and {above} face each other with {low} and {high}")
-            found.append((own_low + ordered(shared_low + shared_high) + own_high[::-1], low, high))
+            # A net of one side only lies on that side, so that two strips at the same place never
+            # pass each other on the way to their levels. The rail and quiet nets lie towards the middle.
+            low_only = sorted([net for net in shared_low if net not in shared_high], key=self.rank, reverse=True)
+            both = sorted([net for net in shared_low if net in shared_high], key=self.rank)
+            high_only = sorted([net for net in shared_high if net not in shared_low], key=self.rank)
+            found.append((own_low + low_only + both + high_only + own_high[::-1], low, high))
         return found
+
+    def rank(self, net):
+        """Quiet bias nets rank first, then the rail, then the nets that move with the code."""
+        return 0 if net in self.quiet else 1 if net == self.rail else 2
 
     def draw(self, canvas, x, y, width, spine):
         ring = self.thickness()
         bottom = y + self.straps()
         left = x + ring + RING_MARGIN + 0.3
+        origins = [left + sum(column.width for column in self.columns[:number]) for number in range(len(self.columns))]
         clear = {"gate": 1.05, "strip": 0.55, "outer": 0.2, "tap": 0.6}
         empty = {("gate", "gate"): 1.5, ("strip", "strip"): 1.0}
 
@@ -108,7 +126,7 @@ class Array:
             cursor += finger
         top = cursor + RING_MARGIN + ring
 
-        starts, local, stubs, implant = {}, {}, {}, [bottom + ring + RING_MARGIN]
+        starts, stubs, implant = {}, {}, [bottom + ring + RING_MARGIN]
         for number, row in enumerate(self.grid):
             if row == TAP:
                 draw_tap_row(canvas, self.tap, (x + ring, edges[number], x + width - ring, edges[number] + ring))
@@ -118,48 +136,59 @@ class Array:
             gate_levels = levels[number + 1] if flip else levels[number]
             strip_levels = levels[number] if flip else levels[number + 1]
             for column, cell in enumerate(row):
-                origin = left + column * self.pitch
+                origin = origins[column]
                 for offset, unit in cell:
                     unit.place(canvas, origin + offset, edges[number], flip)
                     if unit.dummy:
                         span = (origin + offset, origin + offset + unit.width())
-                        tie_dummy(canvas, unit, [origin + rail for rail in self.rails if span[0] + 0.6 < origin + rail < span[1]])
+                        rails = [origin + rail for rail in self.columns[column].rails]
+                        tie_dummy(canvas, unit, [rail for rail in rails if span[0] + 0.6 < rail < span[1]])
                         continue
-                    self.connect(canvas, unit, (number, column), origin, gate_levels, strip_levels, starts, local, stubs)
+                    lines = {net: origin + offset for net, offset in self.columns[column].lines.items()}
+                    self.connect(canvas, unit, number, lines, gate_levels, strip_levels, starts, stubs)
         implant.append(top - ring - RING_MARGIN)
 
         for (net, height), first in starts.items():
             spine.track(canvas, net, first - 0.3, height)
-        for (height, positions) in local.values():
-            canvas.rect(METAL2, min(positions) - 0.15, height - TRACK_WIDTH / 2, max(positions) + 0.15, height + TRACK_WIDTH / 2)
         for (height, line), positions in stubs.items():
             canvas.rect(METAL2, min(positions + [line]) - 0.15, height - TRACK_WIDTH / 2, max(positions + [line]) + 0.15,
                         height + TRACK_WIDTH / 2)
             canvas.square(VIA2, line, height, VIA)
+        right = origins[-1] + self.columns[-1].width - UNIT_GAP
         if self.tap == "ntap1":
             for low, high in zip(implant[::2], implant[1::2]):
-                canvas.rect(PSD, left - 0.3, low, left + self.columns() * self.pitch - UNIT_GAP + 0.3, high)
+                canvas.rect(PSD, left - 0.3, low, right + 0.3, high)
 
         # column lines, their straps and the rails
         heights = [(net, y + 0.5 + n * TRACK_PITCH) for n, net in enumerate(self.order)]
         strap = {net: height for net, height in heights if net != self.rail}
-        columns = range(self.columns())
+        lines = {}
+        for origin, column in zip(origins, self.columns):
+            for net, offset in column.lines.items():
+                lines.setdefault(net, []).append(origin + offset)
         for net, height in heights:
             if net == self.rail:
-                spine.track(canvas, net, left + min(self.lines.values()) - 0.5, height)
-        for net, offset in self.lines.items():
-            xs = [left + column * self.pitch + offset for column in columns]
+                spine.track(canvas, net, min(min(xs) for xs in lines.values()) - 0.5, height)
+        for net, xs in lines.items():
+            if net in self.short:
+                reach = [height for height, line in stubs if line in xs]
+                if len(xs) != 1 or not reach:
+                    raise RuntimeError(f"short line {net} needs one column and a stub")
+                canvas.rect(METAL3, xs[0] - SPINE_WIDTH / 2, y, xs[0] + SPINE_WIDTH / 2, max(reach) + 0.3)
+                canvas.label(net, xs[0], y + 0.5, SPINE_WIDTH, 1.0)
+                continue
             for line in xs:
                 canvas.rect(METAL3, line - SPINE_WIDTH / 2, strap[net] - 0.6, line + SPINE_WIDTH / 2, top - ring - RING_MARGIN)
                 canvas.square(VIA2, line, strap[net], VIA)
             if net in spine.x:
                 spine.track(canvas, net, xs[0] - 0.2, strap[net])
-            else:
-                canvas.rect(METAL2, xs[0] - 0.2, strap[net] - TRACK_WIDTH / 2, xs[-1] + 0.2, strap[net] + TRACK_WIDTH / 2)
+                continue
+            canvas.rect(METAL2, xs[0] - 0.2, strap[net] - TRACK_WIDTH / 2, xs[-1] + 0.2, strap[net] + TRACK_WIDTH / 2)
+            if net in self.ports:
                 canvas.label(net, xs[0], strap[net], SPINE_WIDTH, 1.0)
-        for offset in self.rails:
-            for column in columns:
-                line = left + column * self.pitch + offset
+        for origin, column in zip(origins, self.columns):
+            for offset in column.rails:
+                line = origin + offset
                 canvas.rect(METAL3, line - SPINE_WIDTH / 2, bottom, line + SPINE_WIDTH / 2, top)
                 for height in (bottom + ring / 2, top - ring / 2):
                     lift(canvas, line, height)
@@ -169,199 +198,188 @@ class Array:
         tie_ring(canvas, self.box, ring, self.rail, spine)
         self.box = (x, y, x + width, top)
 
-    def connect(self, canvas, unit, place, origin, gate_levels, strip_levels, starts, local, stubs):
-        """Gates and strips of one real unit to their levels, and from there to a track, a line or a local segment."""
-        number, stub = place[0], 0
+    def connect(self, canvas, unit, number, lines, gate_levels, strip_levels, starts, stubs):
+        """Gates and strips of one real unit to their levels, and from there to a track or a line."""
+        stub = 0
         for finger, net in enumerate(unit.gate_nets):
             if net in self.private:
                 level = gate_levels[("stub", number, stub)]
                 stub += 1
                 middle = strap_gate(canvas, unit, unit.polys[finger:finger + 1], level)
-                stubs.setdefault((level, origin + self.lines[net]), []).append(middle)
+                stubs.setdefault((level, lines[net]), []).append(middle)
         shared = [finger for finger, net in enumerate(unit.gate_nets) if net not in self.private]
         if shared:
             net = unit.gate_nets[shared[0]]
             level = gate_levels[net]
             middle = strap_gate(canvas, unit, [unit.polys[finger] for finger in shared], level, short=True)
-            self.reach(net, level, middle, origin, starts, stubs)
+            self.reach(net, level, middle, lines, starts, stubs)
+        drain = 0
         for position, net in unit.strips:
-            if net.startswith("."):
-                level = strip_levels[("local", number)]
-                local.setdefault((place, net), (level, []))[1].append(position)
+            if net in self.private:
+                level = strip_levels[("drain", number, drain)]
+                drain += 1
+                stubs.setdefault((level, lines[net]), []).append(position)
             else:
                 level = strip_levels[net]
-                self.reach(net, level, position, origin, starts, stubs)
+                self.reach(net, level, position, lines, starts, stubs)
             strap_strip(canvas, unit, position, level)
 
-    def reach(self, net, level, position, origin, starts, stubs):
-        if net in self.lines:
-            stubs.setdefault((level, origin + self.lines[net]), []).append(position)
+    def reach(self, net, level, position, lines, starts, stubs):
+        """A shared net to its line in the column, or to its track, which starts at its leftmost contact."""
+        if net in lines:
+            stubs.setdefault((level, lines[net]), []).append(position)
         else:
-            starts.setdefault((net, level), position)
+            starts[(net, level)] = min(position, starts.get((net, level), position))
 
 
-# DAC devices drawn as rows: kind, total W and L (um) as in spice/rubec_dac.sp, units, fingers a unit, drain, gate, source
-DAC_DEVICES = {
-    "XMB1": ("pmos", 10, 4, 1, 1, "IB", "IB", "VDD"),
-    "XMB2": ("pmos", 0.69, 4, 1, 1, "NB", "IB", "VDD"),
-    "XMD2": ("nmos", 2, 2, 1, 1, "DUMP", "DUMP", "MID"),
-    "XMD3": ("nmos", 2, 2, 1, 1, "MID", "MID", "VSS"),
-}
-
-# DAC array units: kind, finger W and L (um). XMB5 and XMD1 are source units as fingers,
-# XMB3 and XMB4 sink units as fingers, and XM2 with XM3 one two-finger switch around its node S.
+# Array units: kind, finger W and L (um) as in spice/rubec_dac.sp. A source unit is one 25 nA
+# current source, XMB5 and XMD1 are source units as fingers, and XMB3, XMB4 and the sinks are sink
+# units. XMB1 is two input units, XMB2 one reference unit, and XMD2 and XMD3 are a diode unit each.
+# The short end dummies close the source rows.
 DAC_UNITS = {
-    "source": ("pmos", 0.5, 30),
+    "source": ("pmos", 0.5, 15),
+    "end": ("pmos", 0.5, 1),
     "switch": ("pmos", 0.5, 0.5),
-    "sink": ("nmos", 0.5, 40),
+    "input": ("pmos", 2.5, 4),
+    "reference": ("pmos", 0.705, 4),
+    "sink": ("nmos", 1, 10),
+    "diode": ("nmos", 1, 2),
 }
-
-DAC_GROUPS = [
-    ("nmos", [[None, "XMD2", "XMD3", None]]),
-    ("pmos", [[None, "XMB1", "XMB2", None]]),
-]
 
 DAC_BITS = 6
-DAC_COLUMNS = 4
+# one column for each group's switch pair
+DAC_COLUMNS = DAC_BITS
+DAC_ROWS = 14
 # PG runs between the supplies and the bias nets, away from NB and from the moving DUMP
 DAC_SPINE = [["OUT"], ["DUMP"], ["VSS", "VDD"], ["PG"], ["MID", "IB"], ["NB"]]
 DAC_PORTS = ["VDD", "VSS", "OUT", "IB"]
+CODES = [f"D{bit}{side}" for bit in range(DAC_BITS) for side in ("", "B")]
+
+
+def unit(name, strips, gates, dummy=False):
+    kind, finger, length = DAC_UNITS[name]
+    return Unit(kind, finger, length, strips, gates, dummy)
+
+
+def pitch(name):
+    return unit(name, ["VDD"] * 2, ["VDD"]).width() + UNIT_GAP
 
 
 def trailing_zeros(number):
     return (number & -number).bit_length() - 1
 
 
-def symmetric_pairs(rows, columns, pitch_x, pitch_y):
-    """Cells paired through the array's centre, nearest pair first."""
+def symmetric_pairs(cells, rows, columns, pitch_x, pitch_y):
+    """The given cells paired through the array's centre, nearest pair first."""
     pairs = {}
-    for row in range(rows):
-        for column in range(columns):
-            twin = (rows - 1 - row, columns - 1 - column)
-            pairs.setdefault(min((row, column), twin), max((row, column), twin))
+    for row, column in cells:
+        twin = (rows - 1 - row, columns - 1 - column)
+        if twin not in cells:
+            raise RuntimeError(f"cell {(row, column)} has no twin")
+        pairs.setdefault(min((row, column), twin), max((row, column), twin))
     distance = lambda cell: math.hypot((cell[1] - (columns - 1) / 2) * pitch_x, (cell[0] - (rows - 1) / 2) * pitch_y)
     return sorted(pairs.items(), key=lambda pair: (distance(pair[0]), pair))
 
 
-def source_codes(rows, columns, pitch_x, pitch_y):
-    """Bit of every source cell, None for the one spare.
+def source_plan(rows, columns, pitch_x, pitch_y):
+    """What every cell of the source block holds: a bit, "reference" (XMB5), "dump" (XMD1) or None, the spare.
 
-    Pairs through the centre share a bit, so every group has its centroid there. Taken from the centre
-    out, pair n goes to bit 5 less the trailing zeros of n, which spreads each group over all radii.
-    The centre pair holds the single LSB unit and the spare.
+    The two outer rows and the ends of the next two hold XMB5 and XMD1, which only set the gain and
+    the dump current, so that every switched unit has real devices beside it. XMD1 takes the right
+    ends, nearest the spine, which keeps the DUMP tracks short. The units fill the rest, which is
+    symmetric about the centre. Pairs through the centre share a bit, so every group has its
+    centroid there. Taken from the centre out, pair n goes to bit 5 less the trailing zeros of n,
+    which spreads each group over all radii. The centre pair holds the single LSB unit and the spare.
     """
-    bits = {}
-    for number, (cell, twin) in enumerate(symmetric_pairs(rows, columns, pitch_x, pitch_y)):
+    plan = {(row, column): "reference" for row in (0, rows - 1) for column in range(columns)}
+    for row in (1, rows - 2):
+        plan[(row, 0)] = plan[(row, 1)] = "reference"
+        plan[(row, columns - 2)] = plan[(row, columns - 1)] = "dump"
+    cells = [(row, column) for row in range(rows) for column in range(columns) if (row, column) not in plan]
+    for number, (cell, twin) in enumerate(symmetric_pairs(cells, rows, columns, pitch_x, pitch_y)):
         if number == 0:
-            bits[cell], bits[twin] = 0, None
+            plan[cell], plan[twin] = 0, None
         else:
-            bits[cell] = bits[twin] = DAC_BITS - 1 - trailing_zeros(number)
-    return bits
+            plan[cell] = plan[twin] = DAC_BITS - 1 - trailing_zeros(number)
+    counts = {kind: list(plan.values()).count(kind) for kind in ["reference", "dump", None, *range(DAC_BITS)]}
+    if counts != {"reference": 16, "dump": 4, None: 1, **{bit: 2 ** bit for bit in range(DAC_BITS)}}:
+        raise RuntimeError(f"source plan {counts}")
+    return plan
 
 
-def sink_drains(pairs_rows, columns):
-    """Drain of every sink cell: 32 into OUT, 16 into NB and 16 into PG.
-
-    Rows come in pairs that share one channel, so both cells of a column in a pair take one drain.
-    Such vertical pairs, and the two single rows at the ends, are paired through the centre and dealt
-    out from the centre in a fixed pattern that spreads each kind over the array.
-    """
-    rows = 2 * pairs_rows + 2
-    dominoes = symmetric_pairs(pairs_rows, columns, 1.0, 2.0)
-    singles = symmetric_pairs(2, columns, 1.0, 2.0 * pairs_rows)
-    pattern = ["OUT", "NB", "OUT", "PG", "OUT", "NB", "OUT", "PG", "OUT", "NB", "OUT", "PG", "OUT", "OUT"]
-    drains = {}
-    for ((row, column), (twin_row, twin_column)), drain in zip(dominoes, pattern):
-        for cell_row, cell_column in ((row, column), (twin_row, twin_column)):
-            drains[(1 + 2 * cell_row, cell_column)] = drains[(2 + 2 * cell_row, cell_column)] = drain
-    for ((row, column), (twin_row, twin_column)), drain in zip(singles, ["NB", "PG", "NB", "PG"]):
-        for cell_row, cell_column in ((row, column), (twin_row, twin_column)):
-            drains[(0 if cell_row == 0 else rows - 1, cell_column)] = drain
-    counts = {net: list(drains.values()).count(net) for net in ("OUT", "NB", "PG")}
-    if counts != {"OUT": 32, "NB": 16, "PG": 16}:
-        raise RuntimeError(f"sink drains {counts}")
-    return drains
+def source_cell(kind):
+    """One source unit: a bit, reference (XMB5), dump (XMD1) or None for the spare, a dummy."""
+    if kind is None:
+        return [(0.0, unit("source", ["VDD"] * 2, ["VDD"], dummy=True))]
+    # XMB5 takes its drain at the left end, so that its PG stubs cross no drain line.
+    if kind == "reference":
+        return [(0.0, unit("source", ["PG", "VDD"], ["PG"]))]
+    drain = "DUMP" if kind == "dump" else f"S{kind}"
+    return [(0.0, unit("source", ["VDD", drain], ["PG"]))]
 
 
-def array_unit(name, strips, gates, dummy=False):
-    kind, finger, length = DAC_UNITS[name]
-    return Unit(kind, finger, length, strips, gates, dummy)
-
-
-def source_cell(kind, bit=None):
-    """One source unit and its switch pair; kind is unit, reference (XMB5), dump (XMD1) or dummy."""
-    switch_x = array_unit("source", ["VDD"] * 2, ["PG"]).width() + UNIT_GAP
-    if kind == "unit":
-        return [(0.0, array_unit("source", ["VDD", ".S"], ["PG"])),
-                (switch_x, array_unit("switch", ["DUMP", ".S", "OUT"], [f"D{bit}", f"D{bit}B"]))]
-    switch = (switch_x, array_unit("switch", ["VDD"] * 3, ["VDD"] * 2, dummy=True))
-    if kind == "dummy":
-        return [(0.0, array_unit("source", ["VDD"] * 2, ["VDD"], dummy=True)), switch]
-    return [(0.0, array_unit("source", ["VDD", "PG" if kind == "reference" else "DUMP"], ["PG"])), switch]
+def end_cell():
+    return [(0.0, unit("end", ["VDD"] * 2, ["VDD"], dummy=True))]
 
 
 def source_array():
-    """The 63 switched units in 16 rows of four, two rows of XMB5 above and below them, XMD1 at the bottom,
-    a ring of dummy cells and three tap rows, placed symmetrically about the centre."""
-    probe = source_cell("unit", 0)
-    pitch = probe[1][0] + probe[1][1].width() + UNIT_GAP
-    rows = 16
-    bits = source_codes(rows, DAC_COLUMNS, pitch, 4.5)
-    middle = [[source_cell("unit", bits[(row, column)]) if bits[(row, column)] is not None else source_cell("dummy")
-               for column in range(DAC_COLUMNS)] for row in range(rows)]
-    plain = lambda kind: [source_cell(kind) for _ in range(DAC_COLUMNS)]
-    inner = [plain("dump"), plain("reference"), plain("reference")] + middle + [plain("reference"), plain("reference")]
-    grid = [[source_cell("dummy") for _ in range(DAC_COLUMNS + 2)]]
-    grid += [[source_cell("dummy")] + row + [source_cell("dummy")] for row in inner]
-    grid += [[source_cell("dummy") for _ in range(DAC_COLUMNS + 2)]]
-    for row in (18, 12, 6):
-        grid.insert(row, TAP)
+    """The 63 switched units with XMB5 and XMD1 in 14 rows of six, short dummies at the row ends,
+    and below them, past a tap row, one switch pair under each column with XMB1 and XMB2 between."""
+    source = pitch("source")
+    source_length = source - UNIT_GAP
+    # rows are about 2.7 um apart, which only orders the pairs from the centre out
+    plan = source_plan(DAC_ROWS, DAC_COLUMNS, source, 2.7)
+    switch = lambda bit: (0.4, unit("switch", ["DUMP", f"S{bit}", "OUT"], [f"D{bit}", f"D{bit}B"]))
+    switch_end = switch(0)[0] + switch(0)[1].width()
 
-    # switch gates climb to lines over the right end of each source unit, OUT and DUMP to lines beside the switch
-    switch_x = probe[1][0]
-    source_width = switch_x - UNIT_GAP
-    lines = {}
-    # Every stub runs beside its unit's long PG gate on the way to its line, so the groups with
-    # the most units take the lines nearest the switch.
-    for bit in reversed(range(DAC_BITS)):
-        for net in (f"D{bit}", f"D{bit}B"):
-            lines[net] = source_width - 1.5 - SPINE_PITCH * len(lines)
-    private = set(lines)
-    # DUMP takes the side of the switch that faces the code lines, so that no code stub crosses OUT.
-    lines = {"OUT": switch_x + probe[1][1].width() + 0.35, "DUMP": switch_x - 0.35, "PG": source_width / 2 + 0.5, **lines}
+    # Each group's drain line sits near the drain strip at the units' right end, the bit with the
+    # most units nearest. PG is strapped at the middle of the gate, between two VDD rails that keep
+    # it from the drain lines and from the code lines, which stay below the units just right of
+    # their switch.
+    drains = {f"S{bit}": source_length - 1.0 - SPINE_PITCH * (DAC_BITS - 1 - bit) for bit in range(DAC_BITS)}
+    shared = {**drains, "PG": source_length / 2 + 0.5}
+    rails = [source_length / 2 - 1.5, source_length / 2 + 1.66]
+    columns = [Column(pitch("end"), rails=[0.9])]
+    for bit in range(DAC_BITS):
+        codes = {f"D{bit}": switch_end + 0.5, f"D{bit}B": switch_end + 0.5 + SPINE_PITCH}
+        columns.append(Column(source, {**shared, **codes}, rails))
+    columns.append(Column(pitch("end"), rails=[0.9]))
 
-    # PG is a high-impedance node shared by every unit gate, and a code edge coupled into it
-    # lingers for microseconds. VDD rails flank the code lines and VDD tracks flank the PG strap.
-    straps = ["OUT", "DUMP", "VDD", "PG", "VDD"] + [net for net in lines if net in private]
-    codes = [lines[net] for net in private]
-    shields = [min(codes) - 0.67, max(codes) + 0.67]
-    return Array(grid, pitch, lines, private, [2.0, *shields, switch_x + 1.0], "ntap1", "VDD", straps)
+    # XMB1 as two two-finger units either side of the centre, XMB2 beside the first switch
+    switches = [[]] + [[switch(bit)] for bit in range(DAC_BITS)] + [[]]
+    bias_x = switch_end + 2.5 + SPINE_PITCH
+    for column in (3, 4):
+        switches[column].append((bias_x, unit("input", ["VDD", "IB", "VDD"], ["IB", "IB"])))
+    switches[1].append((bias_x, unit("reference", ["VDD", "NB"], ["IB"])))
+
+    grid = [switches, TAP]
+    for row in range(DAC_ROWS):
+        grid.append([end_cell()] + [source_cell(plan[(row, column)]) for column in range(DAC_COLUMNS)] + [end_cell()])
+    grid.insert(2 + DAC_ROWS // 2, TAP)
+
+    private = set(drains) | set(CODES)
+    straps = ["VDD", "PG", "VDD", *drains]
+    return Array(grid, columns, private, "ntap1", "VDD", straps, short=CODES, ports=CODES, quiet=["PG", "IB", "NB"])
 
 
-def sink_array():
-    """The 32 sinks with XMB3 and XMB4 as sixteen units each, in 16 rows of four, a ring of dummies and two tap rows."""
-    unit = array_unit("sink", ["VSS", "VSS"], ["NB"])
-    pitch = unit.width() + UNIT_GAP
-    drains = sink_drains(7, DAC_COLUMNS)
-    dummy = lambda: [(0.0, array_unit("sink", ["VSS", "VSS"], ["VSS"], dummy=True))]
-    grid = [[dummy() for _ in range(DAC_COLUMNS + 2)]]
-    for row in range(16):
-        grid.append([dummy()] + [[(0.0, array_unit("sink", ["VSS", drains[(row, column)]], ["NB"]))]
-                                 for column in range(DAC_COLUMNS)] + [dummy()])
-    grid.append([dummy() for _ in range(DAC_COLUMNS + 2)])
-    for row in (10, 8):
-        grid.insert(row, TAP)
-    width = unit.width()
-    # a VSS rail and VSS tracks keep the two mirror gates NB and PG apart, and NB off OUT
-    lines = {"OUT": width - 0.5, "NB": width / 2 + 0.5, "PG": width / 2 + 2.1}
-    straps = ["OUT", "VSS", "NB", "VSS", "PG"]
-    return Array(grid, pitch, lines, set(), [2.0, width / 2 + 1.3], "ptap1", "VSS", straps)
+def nmos_row():
+    """XMB3, XMB4 and the sinks as eight sink units in common centroid, the two dump diodes at the right end.
 
+    The sinks need no dummies, because their match only moves the code-32 current and the gain.
+    MID and DUMP move with the code, so the diodes sit nearest the spine, where their tracks are
+    short, and the VSS track runs between the quiet NB and PG tracks and the others.
+    """
+    sink = lambda drain: unit("sink", ["VSS", drain], ["NB"])
+    order = ["OUT", "NB", "PG", "OUT", "OUT", "PG", "NB", "OUT"]
+    units = [sink(drain) for drain in order]
+    units += [unit("diode", ["VSS", "MID", "VSS"], ["MID", "MID"]), unit("diode", ["MID", "DUMP", "MID"], ["DUMP", "DUMP"])]
+    row = Row(units, "VSS")
+    row.strip_nets = ["PG", "NB", "VSS", "OUT", "DUMP", "MID"]
+    return Group([row], "ptap1", "VSS")
 
 
 def main():
-    nmos_bias, pmos_bias = groups_of(DAC_DEVICES, DAC_GROUPS)
-    parts = [nmos_bias, sink_array(), source_array(), pmos_bias]
+    parts = [source_array(), nmos_row()]
     return 0 if write(build_block("rubec_dac", parts, DAC_SPINE, DAC_PORTS, same_width=False), "rubec_dac") else 1
 
 

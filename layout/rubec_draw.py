@@ -93,7 +93,8 @@ class Canvas:
 
     def shapes_of(self, cell, layer):
         boxes = [shape.bbox() for shape in cell.shapes(self.layout.layer(*layer)).each() if shape.is_box() or shape.is_polygon()]
-        return sorted(((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000) for box in boxes))
+        # the thin PMOS PCell draws each contact strip twice
+        return sorted({(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000) for box in boxes})
 
     def bbox(self):
         box = self.cell.bbox()
@@ -107,7 +108,9 @@ class Unit:
     """
 
     def __init__(self, kind, finger, length, strips, gates, dummy=False):
-        self.kind, self.finger, self.length = kind, finger, length
+        # a kind ending in _lv is a thin-oxide 1.2 V device
+        self.thin = kind.endswith("_lv")
+        self.kind, self.finger, self.length = kind.removesuffix("_lv"), finger, length
         self.strip_nets, self.gate_nets, self.dummy = strips, gates, dummy
         self.fingers = len(gates)
         self.strips, self.polys = [], []
@@ -121,7 +124,7 @@ class Unit:
 
     def place(self, canvas, x, edge, flip=False):
         """Places the PCell with its gate side on edge, below the fingers or, when flipped, above them."""
-        variant = canvas.pcell("nmosHV" if self.kind == "nmos" else "pmosHV", x, edge, flip,
+        variant = canvas.pcell(self.kind + ("" if self.thin else "HV"), x, edge, flip,
                                w=f"{self.finger * self.fingers:.4g}u", l=f"{self.length:.4g}u", ng=str(self.fingers))
         strips = canvas.shapes_of(variant, METAL1)
         if len(strips) != self.fingers + 1:
@@ -187,6 +190,9 @@ def strap_gate(canvas, unit, polys, level, short=False):
     left, right = polys[0][0], polys[-1][1]
     if short and len(polys) == 1 and right - left > 1.0:
         left, right = (left + right) / 2 - 0.5, (left + right) / 2 + 0.5
+    # a thin device's 0.13 um gate is too short for a contact, so its bar reaches past the finger
+    if right - left < 0.48:
+        left, right = (left + right) / 2 - 0.24, (left + right) / 2 + 0.24
     side, edge = -unit.up, unit.edge
     canvas.rect(POLY, left, edge + side * 0.62, right, edge + side * 0.10)
     pitch = CONTACT + CONTACT_SPACE
@@ -249,6 +255,10 @@ class Spine:
         self.reach[net] = (min(low, height), max(high, height))
 
     def draw(self, canvas, ports):
+        # a port reached at one height alone grows upward to hold its label
+        for net in ports:
+            low, high = self.reach[net]
+            self.reach[net] = (low, max(high, low + 1.05))
         for nets in self.columns:
             spans = sorted((self.reach[net][0] - 0.3, self.reach[net][1] + 0.3, net) for net in nets)
             for (_, top, net), (bottom, _, other) in zip(spans, spans[1:]):
@@ -266,24 +276,25 @@ class Spine:
 class Group:
     """Rows of one matched group, stacked, inside their own guard ring."""
 
-    def __init__(self, rows, tap, rail):
-        self.rows, self.tap, self.rail = rows, tap, rail
+    def __init__(self, rows, tap, rail, margin=RING_MARGIN):
+        self.rows, self.tap, self.rail, self.margin = rows, tap, rail, margin
+        self.thin = [row for row in rows if any(unit.thin for unit in row.units)]
 
     def thickness(self):
         return PTAP_WIDTH if self.tap == "ptap1" else NTAP_WIDTH
 
     def width(self):
-        return max(row.width() for row in self.rows) + 0.6 + 2 * (RING_MARGIN + self.thickness())
+        return max(row.width() for row in self.rows) + 0.6 + 2 * (self.margin + self.thickness())
 
     def draw(self, canvas, x, y, width, spine):
         ring = self.thickness()
-        inner = x + ring + RING_MARGIN + 0.3
-        level = y + ring + RING_MARGIN
+        inner = x + ring + self.margin + 0.3
+        level = y + ring + self.margin
         for row in self.rows:
             level += row.below()
             row.draw(canvas, inner, level, spine)
             level += row.above() + 0.8
-        top = level - 0.8 + RING_MARGIN + ring
+        top = level - 0.8 + self.margin + ring
         self.box = (x, y, x + width, top)
         draw_ring(canvas, self.tap, self.box, ring)
         tie_ring(canvas, self.box, ring, self.rail, spine)
@@ -330,10 +341,12 @@ def units_of(pattern, devices, kind, rail, dummy_size):
     for entry in pattern:
         if entry is None:
             finger, length = dummy_size
-            units.append(Unit.device(kind, finger, length, 1, rail, rail, rail))
+            thin = any(devices[name][0].endswith("_lv") for name in pattern if name is not None)
+            units.append(Unit.device(kind + ("_lv" if thin else ""), finger, length, 1, rail, rail, rail))
             continue
-        _, width, length, parts, fingers, drain, gate, source = devices[entry]
-        units.append(Unit.device(kind, width / parts / fingers, length, fingers, drain, gate, source))
+        # the table's own kind, which may be the thin twin of the group's
+        own, width, length, parts, fingers, drain, gate, source = devices[entry]
+        units.append(Unit.device(own, width / parts / fingers, length, fingers, drain, gate, source))
     return units
 
 
@@ -355,17 +368,18 @@ def dummy_size(devices, row):
     return width / parts / fingers, length
 
 
-def groups_of(devices, groups):
-    check_counts(devices, [row for _, rows in groups for row in rows])
+def groups_of(devices, groups, margin=RING_MARGIN):
+    check_counts(devices, [row for group in groups for row in group[1]])
     built = []
-    for kind, rows in groups:
-        rail = "VSS" if kind == "nmos" else "VDD"
+    for kind, rows, *well in groups:
+        nmos = kind.startswith("nmos")
+        rail = well[0] if well else "VSS" if nmos else "VDD"
         made = [Row(units_of(row, devices, kind, rail, dummy_size(devices, row)), rail) for row in rows]
-        built.append(Group(made, "ptap1" if kind == "nmos" else "ntap1", rail))
+        built.append(Group(made, "ptap1" if nmos else "ntap1", rail, margin))
     return built
 
 
-def build_block(name, parts, spine_nets, ports, same_width=True):
+def build_block(name, parts, spine_nets, ports, same_width=True, gap=3.0):
     """Parts stacked bottom up in their rings, with the spine on their right."""
     canvas = Canvas(name)
     width = max(part.width() for part in parts)
@@ -373,16 +387,37 @@ def build_block(name, parts, spine_nets, ports, same_width=True):
     y = 0.0
     for part in parts:
         part.draw(canvas, 0.0, y, width if same_width else part.width(), spine)
-        y = part.box[3] + 3.0
+        y = part.box[3] + gap
     spine.draw(canvas, ports)
 
-    wells = [part.box for part in parts if part.tap == "ntap1"]
-    if wells:
+    # one well for each supply that the PMOS groups sit on
+    for rail in ordered(part.rail for part in parts if part.tap == "ntap1"):
+        wells = [part.box for part in parts if part.tap == "ntap1" and part.rail == rail]
         canvas.rect(NWELL, min(box[0] for box in wells) - WELL_MARGIN, min(box[1] for box in wells) - WELL_MARGIN,
                     max(box[2] for box in wells) + WELL_MARGIN, max(box[3] for box in wells) + WELL_MARGIN)
-    x1, y1, x2, y2 = canvas.bbox()
-    canvas.rect(THICK_OXIDE, x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5)
+
+    # thick oxide over the whole cell, or over every group but its thin rows where the cell has any
+    thin = [row for part in parts for row in getattr(part, "thin", [])]
+    if not thin:
+        x1, y1, x2, y2 = canvas.bbox()
+        canvas.rect(THICK_OXIDE, x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5)
+        return canvas
+    oxide = db.Region()
+    for part in parts:
+        if len(getattr(part, "thin", [])) < len(getattr(part, "rows", [None])):
+            # halfway across the gap, so that the oxide of stacked groups merges (TGO.e)
+            oxide.insert(box_of(part.box, max(0.5, gap / 2)))
+    # the hole clears the thin devices and stays 0.27 um inside a ring's Activ (TGO.a)
+    for row in thin:
+        x1, y1, x2, y2 = row.box
+        oxide -= db.Region(box_of((x1 + 0.3, y1 + 0.6, x2 - 0.3, y2 - 0.6), 0.6))
+    canvas.cell.shapes(canvas.layout.layer(*THICK_OXIDE)).insert(oxide)
     return canvas
+
+
+def box_of(box, grow):
+    x1, y1, x2, y2 = box
+    return db.Box(nm(x1 - grow), nm(y1 - grow), nm(x2 + grow), nm(y2 + grow))
 
 
 def write(canvas, name):

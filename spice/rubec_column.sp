@@ -21,6 +21,9 @@ xlshold VDD VDDL VSS INTHOLD HOLD HOLDB rubec_ls_up
 xlsclk VDD VDDL VSS CMPCLK STROBE STROBEB rubec_ls_up
 xlscmp VDDL VSS DECISION CMPOUT rubec_ls_dn
 
-* X route from the DAC to the conveyor, estimated
+* routes between the drawn cells, estimated: X from the DAC to the conveyor, Z from the conveyor
+* to the integrator, and VOUT from the integrator to the comparator and the ADC
 cwx X VSS 10f
+cwz Z VSS 8f
+cwout VOUT VSS 12f
 .ends rubec_column

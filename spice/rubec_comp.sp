@@ -43,8 +43,4 @@ XM20 OUTB OUT VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 as=0.204p ad=0.204p ps=1.8
 XM21 NQB SET VDD VDD sg13_hv_pmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XM22 OUTB OUT NQB VDD sg13_hv_pmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
-* wiring estimate
-CW1 XP VSS 2f
-CW2 XN VSS 2f
-
 .ends rubec_comp

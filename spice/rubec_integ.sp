@@ -35,8 +35,4 @@ XI2P HOLDL2 HOLDL1 VDD VDD sg13_hv_pmos w=1.2u l=0.5u ng=1 as=0.408p ad=0.408p p
 XMN3 D HOLDL2 Z VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP3 D HOLDL1 Z VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wiring estimates, OUT to the comparator and ADC, Z from the conveyor
-CW1 OUT VSS 12f
-CW2 Z VSS 8f
-
 .ends rubec_integ

@@ -17,9 +17,6 @@ XMN2 LAT INB VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 * long and narrow so the pull-down wins
 XMP1 LATB LAT VDD VDD sg13_hv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMP2 LAT LATB VDD VDD sg13_hv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* wiring estimate, cross-coupled pair
-CLAT LAT VSS 2f
-CLATB LATB VSS 2f
 
 * Output drivers
 * The first inverter switches low (strong N, weak P). It sees the slow

@@ -37,5 +37,6 @@ def test_committed_dac_netlist_is_the_generated_one():
     script = ROOT / "spice" / "rubec_dac.py"
     netlist = runpy.run_path(str(script))["netlist"]()
     assert (ROOT / "spice" / "rubec_dac.sp").read_text() == netlist
-    assert sum(line.startswith("XU") and line.endswith(" rubec_dac_unit") for line in netlist.split("\n")) == 63
-    assert sum(line.startswith("XMS") for line in netlist.split("\n")) == 32
+    lines = netlist.split("\n")
+    for bit in range(6):
+        assert sum(line.startswith(f"XMU{bit}_") and f" S{bit} PG VDD " in line for line in lines) == 2 ** bit

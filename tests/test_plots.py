@@ -117,9 +117,9 @@ def test_code_bits_switch_at_half_of_vddl():
 
 
 def test_steps_are_read_at_the_strobes_rising_edges(tmp_path):
-    strobes = [24.5e-6, 29.5e-6, 34.5e-6, 39.5e-6, 44.5e-6, 49.5e-6]
-    codes = [(0.0, 32), (25e-6, 16), (30e-6, 24), (35e-6, 28), (40e-6, 26), (45e-6, 27), (50e-6, 27)]
-    path = trim_trace(tmp_path / "trace.txt", codes, [10e-6, *strobes])
+    strobes = [10.8e-6, 15.8e-6, 20.8e-6, 25.8e-6, 30.8e-6, 35.8e-6]
+    codes = [(0.0, 32), (11.3e-6, 16), (16.3e-6, 24), (21.3e-6, 28), (26.3e-6, 26), (31.3e-6, 27), (36.3e-6, 27)]
+    path = trim_trace(tmp_path / "trace.txt", codes, [3e-6, *strobes])
     steps = plots.trim_steps(plots.read_pairs(path, plots.TRIM_TRACES))
     assert [at for at, _, _ in steps] == pytest.approx(strobes, abs=11e-9)
     assert [code for _, code, _ in steps] == [32, 16, 24, 28, 26, 27]
@@ -129,8 +129,8 @@ def test_steps_are_read_at_the_strobes_rising_edges(tmp_path):
 def test_trim_plot_fails_when_the_code_disagrees_with_the_bench(tmp_path):
     folder = tmp_path / "spec" / "top" / "tt"
     folder.mkdir(parents=True)
-    strobes = [24.5e-6, 29.5e-6, 34.5e-6, 39.5e-6, 44.5e-6, 49.5e-6]
-    trim_trace(folder / "trim_trace.txt", [(0.0, 32), (50e-6, 27)], strobes)
+    strobes = [10.8e-6, 15.8e-6, 20.8e-6, 25.8e-6, 30.8e-6, 35.8e-6]
+    trim_trace(folder / "trim_trace.txt", [(0.0, 32), (36.3e-6, 27)], strobes)
     (folder / "run.log").write_text("code_final = 54\n")
     with pytest.raises(SystemExit, match="27"):
         plots.main(["trim", str(tmp_path), "--netlists", "schematic"])
