@@ -11,10 +11,18 @@ from rubec_draw import CONT, METAL1, METAL2, METAL3, NWELL, POLY, PSD, THICK_OXI
 # pair lies in one NMOS band along y = 0, ABBA left of the origin and BAAB right of it, and every
 # INP gate is contacted above the band and every INN gate below it, so the two inputs never meet.
 # DP, TAIL and DN run on Metal2 over the band. Above it lie a VSS rail, an NMOS row, a PMOS row and
-# a VDD rail, holding the latch, precharge and buffer of XP and the NOR of the SR latch that SET
-# drives; the turn puts their twins below. Nets that cross between the halves do so on Metal3 at
-# turned places, CLK alone at x = 0. OUTB reaches the other NOR around the cell's edge, over the
-# rails, and OUT comes back the same way turned.
+# a VDD rail, holding the precharge and buffer of XP and the NOR of the SR latch that SET drives;
+# the turn puts their twins below.
+#
+# The cross-coupled pairs sit beyond the VDD rail, PMOS next to it and NMOS above under a VSS rail
+# of their own. Each of XM3 to XM6 is split into four units of 0.5 um by 1 um. A half holds the
+# inverter columns A B B A, where A is an XM3 unit over an XM5 unit and B an XM4 unit over an XM6
+# unit, so each half is common-centroid by itself and the turn gives B A A B in the other. Dummy
+# columns tied to the rails close both ends.
+#
+# Nets that cross between the halves do so on Metal3 at turned places, CLK alone at x = 0. OUTB
+# reaches the other NOR around the cell's edge, over the rails, and OUT comes back the same way
+# turned.
 
 # pads and wires, um
 PAD_X = 0.30
@@ -38,9 +46,27 @@ BAND_DEVICES = {
 ABBA = ["XM1", "XM2", "XM2", "XM1"]
 SWAP = {"DP": "DN", "DN": "DP", "INP": "INN", "INN": "INP", "TAIL": "TAIL", "XM1": "XM2", "XM2": "XM1"}
 
-# Metal3 from the band up into the P half: the pair's drains to XM3 and XM9, the tail to XM0.
-# Each is net, line, height and the contact strip it lands on.
-EXITS = [("DP", -1.83, 3.70, -1.83), ("DP", 2.01, 5.65, 2.01), ("TAIL", 1.05, 3.40, 0.88)]
+# cross-coupled columns, um
+COLUMN_LEFT = -2.75                   # keeps every Metal3 line and its turn apart from the others
+COLUMN_GAP = 0.40
+UNIT = 0.5
+P_LATCH = 8.85                        # 0.5 um from the rail's nBuLay (NBL.f)
+XP_LEVEL = P_LATCH + UNIT + 0.40      # B gates and A drains
+XN_LEVEL = XP_LEVEL + 0.60            # A gates and B drains
+N_LATCH = XN_LEVEL + 0.40
+N_MIDDLE = N_LATCH + UNIT / 2
+TOP_RAIL = (N_LATCH + UNIT + 0.45, N_LATCH + UNIT + 1.05)
+XP_DOWN = -1.53                       # XP's Metal3 to the other half's columns; XN's is its turn
+VSS_DOWN = 4.20                       # the top rail to the VSS rail
+
+# Columns left to right: kind and strip nets of NMOS and PMOS, both with their drains on the same strips.
+COLUMNS = [
+    ("dummy", ["VSS", "VSS"], ["VDD", "VDD"]),
+    ("A", ["DP", "XP"], ["VDD", "XP"]),
+    ("B", ["XN", "DN", "XN"], ["XN", "VDD", "XN"]),
+    ("A", ["XP", "DP"], ["XP", "VDD"]),
+    ("dummy", ["VSS", "VSS"], ["VDD", "VDD"]),
+]
 
 # rows of the P half, um
 VSS_RAIL = (1.85, 2.45)
@@ -61,19 +87,15 @@ NOR_N = -7.60                         # XM19 and XM20
 NOR_P = NOR_N + 0.05                  # XM21 and XM22, their gates (L 0.5) over the NMOS gates (L 0.6)
 BUFFER_N = -5.04                      # XM11
 BUFFER_P = -4.99                      # XM12, gate on XM11's
-LATCH = -3.36                         # XM3 under XM5, one poly gate from N to P
 PRECHARGE = 0.10                      # XM7 and XM9
 TAIL_SWITCH = 0.73                    # XM0, gate on XM9's
 
 # levels in the gap between the NMOS and PMOS rows
-XP_LINK = 3.15                        # Metal2 between XM3's two drains
 GAP_CONTACT = 4.46                    # XM11 and XM12 gate
-XN_LEVEL = 4.60                       # XN from its Metal3 to the gate of XM3 and XM5
 CLK_LEVEL = 4.10                      # CLK from its Metal3 to the gate of XM0, XM7 and XM9
-PRECHARGE_LINK = 4.85                 # XM7's drain to XM5's
+PRECHARGE_LINK = 4.85                 # XM7's drain to XP's Metal3
 NOR_CONTACT = 4.35                    # the NOR's gates, and SET from the buffer
 OUTB_LEVEL = 3.70                     # OUTB leaves the NOR
-CROSS = -0.60                         # XP's Metal3 down to XM4 and XM6; XN's is its turn
 
 # the edge route of OUTB, and the VDD line between the halves' rails
 EDGE = -8.00
@@ -89,6 +111,29 @@ def strip(left, length, n):
 
 def span(length, fingers=1):
     return 0.3 + fingers * (0.38 + length)
+
+
+def column_lefts():
+    lefts, x = [], COLUMN_LEFT
+    for _, nmos, _ in COLUMNS:
+        lefts.append(x)
+        x += span(1.0, len(nmos) - 1) + COLUMN_GAP
+    return lefts
+
+
+def column_strips(net):
+    """x of every NMOS strip on net, over all columns."""
+    return [strip(left, 1.0, n) for left, (_, nmos, _) in zip(column_lefts(), COLUMNS) for n, name in enumerate(nmos) if name == net]
+
+
+def column_right():
+    return column_lefts()[-1] + span(1.0, 1)
+
+
+# Metal3 from the band up into the P half: the pair's drains to XM9 and to the columns, the tail to XM0.
+# Each is net, line, height and the contact strip it lands on.
+EXITS = ([("DP", 2.01, 5.65, 2.01), ("TAIL", 1.05, 3.40, 0.88)]
+         + [(net, x, N_MIDDLE, x) for net in ("DP", "DN") for x in column_strips(net)])
 
 
 def place(canvas, name, x, y, turned, **params):
@@ -224,15 +269,14 @@ def draw_rows(half):
     """Rails, devices and the source straps of the NMOS and PMOS rows."""
     # rails, the VDD rail stepping up over the NOR
     half.tap("ptap1", VSS_ENDS[0], VSS_RAIL[0], VSS_ENDS[1], VSS_RAIL[1])
-    half.tap("ntap1", RAIL_STEP, VDD_RAIL[0], PRECHARGE + span(0.5, 2), VDD_RAIL[1])
+    half.tap("ntap1", RAIL_STEP, VDD_RAIL[0], column_right(), VDD_RAIL[1])
     half.tap("ntap1", NOR_P, NOR_RAIL[0], RAIL_STEP, NOR_RAIL[1])
-    half.rect(METAL1, RAIL_STEP, VDD_RAIL[0], VDD_RIGHT, VDD_RAIL[1])
+    half.rect(METAL1, RAIL_STEP, VDD_RAIL[0], max(VDD_RIGHT, column_right()), VDD_RAIL[1])
     half.rect(METAL1, NOR_RAIL_LEFT, NOR_RAIL[0], RAIL_STEP, NOR_RAIL[1])
 
     # NMOS
     half.device("nmosHV", NOR_N, N_BOTTOM, 1.2, 0.6, 2)
     half.device("nmosHV", BUFFER_N, N_BOTTOM, 0.6, 0.6)
-    half.device("nmosHV", LATCH, N_BOTTOM, 2, 1.0, 2)
     half.device("nmosHV", TAIL_SWITCH, N_BOTTOM, 1, 1.0)
     for x in (strip(NOR_N, 0.6, 1), strip(BUFFER_N, 0.6, 1), strip(TAIL_SWITCH, 1.0, 1)):
         half.vertical(METAL1, x, VSS_RAIL[1] - 0.05, N_BOTTOM + 0.05, 0.16)
@@ -240,11 +284,10 @@ def draw_rows(half):
     # PMOS
     half.device("pmosHV", NOR_P, NOR_P_BOTTOM, 4.8, 0.5, 2)
     half.device("pmosHV", BUFFER_P, P_BOTTOM, 1.2, 0.5)
-    half.device("pmosHV", LATCH, P_BOTTOM, 2, 1.0, 2)
     half.device("pmosHV", PRECHARGE, P_BOTTOM, 2, 0.5, 2)
     half.rect(PSD, NOR_P - 0.18, P_BOTTOM - 0.40, PRECHARGE + span(0.5, 2) + 0.18, P_BOTTOM + 1.60)
     for x, top, rail in ((strip(NOR_P, 0.5, 2), NOR_P_BOTTOM + 2.4, NOR_RAIL), (strip(BUFFER_P, 0.5, 1), P_BOTTOM + 1.2, VDD_RAIL),
-                         (strip(LATCH, 1.0, 1), P_BOTTOM + 1.0, VDD_RAIL), (strip(PRECHARGE, 0.5, 1), P_BOTTOM + 1.0, VDD_RAIL)):
+                         (strip(PRECHARGE, 0.5, 1), P_BOTTOM + 1.0, VDD_RAIL)):
         half.vertical(METAL1, x, top - 0.05, rail[0] + 0.05, 0.16)
 
     # wells
@@ -280,8 +323,8 @@ def draw_nor(half):
     half.stack(-out_gate, -NOR_CONTACT)
 
 
-def draw_latch(half):
-    """Buffer XM11 and XM12, latch inverter XM3 and XM5, precharge XM7 and XM9 and tail switch XM0."""
+def draw_buffer(half):
+    """Buffer XM11 and XM12, precharge XM7 and XM9, tail switch XM0, and the Metal3 up from the band."""
     # buffer: gate XP between the rows, drain SET to the NOR
     buffer_gate = BUFFER_N + 0.64
     set_gate = (NOR_N + 1.32 + NOR_P + 1.72) / 2
@@ -291,23 +334,13 @@ def draw_latch(half):
     half.rect(METAL1, drain_n - 0.11, N_BOTTOM + 0.55, drain_p + 0.10, P_BOTTOM + 0.05)
     half.horizontal(METAL1, set_gate, drain_n, NOR_CONTACT, WIRE)
 
-    # latch inverter: drains XP on the outer strips, gate XN, XM3's source DP
-    left, right = strip(LATCH, 1.0, 0), strip(LATCH, 1.0, 2)
-    half.rect(POLY, LATCH + 0.34, N_BOTTOM + 1.10, LATCH + span(1.0, 2) - 0.34, P_BOTTOM - 0.10)
-    for x in (left, right):
-        half.vertical(METAL1, x, N_BOTTOM + 0.95, P_BOTTOM + 0.05, WIRE)
-        half.via1(x, XP_LINK)
-    half.horizontal(METAL2, left - 0.145, right + 0.145, XP_LINK)
-    half.horizontal(METAL1, buffer_gate, left, GAP_CONTACT, WIRE)
-    middle = strip(LATCH, 1.0, 1)
-    half.contact(middle, XN_LEVEL)
-    half.via1(middle, XN_LEVEL)
-    half.horizontal(METAL2, middle - 0.145, -CROSS + 0.145, XN_LEVEL)
-    half.via2(-CROSS, XN_LEVEL)
-
-    # XP down to XM4 and XM6, whose gate contact is the turn of XM3's
-    half.via2(CROSS, XP_LINK)
-    half.vertical(METAL3, CROSS, -XN_LEVEL - 0.145, XP_LINK + 0.145)
+    # XP from the buffer gate and XM7's drain to its Metal3
+    drain = strip(PRECHARGE, 0.5, 0)
+    half.horizontal(METAL1, buffer_gate, XP_DOWN, GAP_CONTACT, WIRE)
+    half.vertical(METAL1, XP_DOWN, GAP_CONTACT, PRECHARGE_LINK, WIRE)
+    half.horizontal(METAL1, XP_DOWN - WIRE / 2, drain + WIRE / 2, PRECHARGE_LINK, WIRE)
+    half.vertical(METAL1, drain, PRECHARGE_LINK - WIRE / 2, P_BOTTOM + 0.05, WIRE)
+    half.stack(XP_DOWN, (GAP_CONTACT + PRECHARGE_LINK) / 2)
 
     # precharge over the tail switch, all on CLK, which meets the other half's at x = 0
     clk = strip(PRECHARGE, 0.5, 1) + 0.44
@@ -318,9 +351,6 @@ def draw_latch(half):
     half.horizontal(METAL2, -0.145, clk + 0.145, CLK_LEVEL)
     half.via2(0.0, CLK_LEVEL)
     half.vertical(METAL3, 0.0, 0.0, CLK_LEVEL + 0.145)
-    drain = strip(PRECHARGE, 0.5, 0)
-    half.vertical(METAL1, drain, PRECHARGE_LINK - WIRE / 2, P_BOTTOM + 0.05, WIRE)
-    half.horizontal(METAL1, right - WIRE / 2, drain + WIRE / 2, PRECHARGE_LINK, WIRE)
 
     # Metal3 from the band
     for net, x, top, landing in EXITS:
@@ -329,6 +359,64 @@ def draw_latch(half):
         half.via1(landing, top)
         half.via2(x, top)
         half.horizontal(METAL2, landing - STACK / 2, x + STACK / 2, top, STACK)
+
+
+def draw_columns(half):
+    """The cross-coupled columns A B B A between dummies, their top VSS rail, and XP down to the other half."""
+    p_top = P_LATCH + UNIT
+    xp, xn = [], []
+    for left, (kind, nmos, pmos) in zip(column_lefts(), COLUMNS):
+        fingers = len(nmos) - 1
+        half.device("nmosHV", left, N_LATCH, UNIT * fingers, 1.0, fingers)
+        half.device("pmosHV", left, P_LATCH, UNIT * fingers, 1.0, fingers)
+        first, last = strip(left, 1.0, 0), strip(left, 1.0, fingers)
+        middle = left + span(1.0, fingers) / 2
+
+        # dummies: NMOS on VSS and PMOS on VDD, gates contacted in the gap
+        if kind == "dummy":
+            half.rect(POLY, left + 0.34, XN_LEVEL - 0.15, left + 1.34, N_LATCH - 0.10)
+            half.rect(POLY, left + 0.34, p_top + 0.10, left + 1.34, XP_LEVEL + 0.15)
+            for level in (XN_LEVEL, XP_LEVEL):
+                half.contact(middle, level)
+                half.horizontal(METAL1, first - 0.08, last + 0.08, level, WIRE)
+            for x in (first, last):
+                half.vertical(METAL1, x, XN_LEVEL, TOP_RAIL[0] + 0.05, 0.16)
+                half.vertical(METAL1, x, VDD_RAIL[1] - 0.05, XP_LEVEL, 0.16)
+            continue
+
+        # one poly from each PMOS gate to the NMOS gate above, half a finger wide to keep it off the
+        # drains' Metal1; the B pair shares one bar
+        half.rect(POLY, left + 0.59, p_top + 0.10, left + span(1.0, fingers) - 0.59, N_LATCH - 0.10)
+        gate_level = XN_LEVEL if kind == "A" else XP_LEVEL
+        half.contact(middle, gate_level)
+        half.via1(middle, gate_level)
+        (xn if kind == "A" else xp).append(middle)
+
+        for n, (n_net, p_net) in enumerate(zip(nmos, pmos)):
+            x = strip(left, 1.0, n)
+            if n_net == p_net:
+                half.vertical(METAL1, x, p_top - 0.05, N_LATCH + 0.05, WIRE)
+                level = XP_LEVEL if n_net == "XP" else XN_LEVEL
+                half.via1(x, level)
+                (xp if n_net == "XP" else xn).append(x)
+            if p_net == "VDD":
+                half.vertical(METAL1, x, VDD_RAIL[1] - 0.05, P_LATCH + 0.05, 0.16)
+
+    # XP and XN on Metal2 across the columns; XP's Metal3 lands on the other half's XP line
+    half.horizontal(METAL2, min(xp + [XP_DOWN]) - 0.145, max(xp) + 0.145, XP_LEVEL)
+    half.horizontal(METAL2, min(xn) - 0.145, max(xn) + 0.145, XN_LEVEL)
+    half.via2(XP_DOWN, XP_LEVEL)
+    half.via2(XP_DOWN, -XN_LEVEL)
+    half.vertical(METAL3, XP_DOWN, -XN_LEVEL - 0.145, XP_LEVEL + 0.145)
+
+    # rail and wells
+    right = column_right()
+    half.tap("ptap1", COLUMN_LEFT, TOP_RAIL[0], right, TOP_RAIL[1])
+    half.rect(PSD, COLUMN_LEFT - 0.18, P_LATCH - 0.40, right + 0.18, p_top + 0.40)
+    half.rect(NWELL, COLUMN_LEFT - 0.62, VDD_RAIL[0] - 0.62, right + 0.62, p_top + 0.62)
+    half.stack(VSS_DOWN, sum(TOP_RAIL) / 2)
+    half.stack(VSS_DOWN, sum(VSS_RAIL) / 2)
+    half.vertical(METAL3, VSS_DOWN, sum(VSS_RAIL) / 2, sum(TOP_RAIL) / 2)
 
 
 def draw_pads(half):
@@ -354,7 +442,8 @@ def draw(canvas):
         draw_dummy(half)
         draw_rows(half)
         draw_nor(half)
-        draw_latch(half)
+        draw_buffer(half)
+        draw_columns(half)
         draw_pads(half)
 
     # ports
@@ -367,7 +456,9 @@ def draw(canvas):
     canvas.label("OUT", -EDGE, 0.0, RUN, 1.0)
 
     # thick oxide over the whole cell, which the wells and the PMOS PCells' own oxide already span
-    canvas.rect(THICK_OXIDE, *canvas.bbox())
+    # across; the top rails are the cell's edges, so it reaches 0.27 um past their Activ (TGO.a)
+    x1, y1, x2, y2 = canvas.bbox()
+    canvas.rect(THICK_OXIDE, x1, y1 - 0.27, x2, y2 + 0.27)
     return canvas
 
 

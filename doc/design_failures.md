@@ -66,3 +66,27 @@ Each note gives what failed while building the first cut, its cause and the fix.
 - **A spine line met another.** With the dump followers drawn, the conveyor's layout stopped with "spine lines of VSS and VDD meet". Cause: the two supplies shared one spine column, VSS reached only from the NMOS rows at the bottom and VDD only from the PMOS rows at the top, and the followers' drains now take VDD from an NMOS row and VSS from a PMOS row. Fix: each supply has a column of its own.
 - **The hold bench's edges read against an unsaved supply.** The first hold run failed every measure, because the deck normalised the hold gate to v(vdd), which it had not saved. Fix: the deck saves v(vdd).
 - **Sign-off over its 30 minutes again.** `.ci/run` on 48f7093 took 2180 s on 8 cores, 1651 s of it the spec check and 460 s the faults, although the top bench's runs were 16 to 17 % shorter. Cause: the hold bench came on top, the inl deck and the model's column deck gained an edge in every window, and the model bench with the inl deck, about 7 minutes a corner, started last, because signoff started the runs in the order of their rows and its row was the last. The mirror-width fault's model runs also went two at a time. Fix: the model bench runs its column deck and the inl deck beside its block decks (at tt 184 s against 404 s, every figure the same), and the rows with the longest runs come first. `.ci/run` on a383246 took 1800 s (spec 1408 s, faults 336 s), with the same values.csv.
+
+## Drawing the rest of the column
+
+- **Thin gates without a contact.** The first down shifter failed LVS with INB open at both thin devices' gates, and DRC with M1.a at the same places. Cause: the shared gate bar spans the fingers it straps, and a 0.13 µm gate leaves no room for a contact, so the bar had none and a 0.13 µm strip of Metal1. Fix: a bar shorter than 0.48 µm reaches past its finger on both sides. Thick devices, whose gates are at least 0.5 µm, are drawn as before.
+- **Ideal capacitors in a drawn cell.** LVS of the up shifter refused the schematic's CLAT and CLATB, its wiring estimates on the latch nodes. Fix: every drawn cell's estimates are gone from its schematic. The wires between cells, which no cell holds, are estimated in spice/rubec_column.sp (X, Z and VOUT).
+- **Thick oxide round thin rows.** With the thin NMOS of a shifter in the thick NMOS's ring, DRC found TGO.a (the oxide's hole 0.25 µm from the ring's Activ, against 0.27), TGO.e (two groups' oxide 0.4 µm apart, against 0.86) and NW.f1 (a well 0.6 µm from a P+ tie, against 0.62). Fix: the hole is inset 0.3 µm from its row's ends, each group's oxide reaches halfway across the gap to the next so that stacked groups merge, and the gap is 1.5 µm.
+- **The up shifter drawn in rows was slow.** Drawn with the conveyor's rows, rings and spine, the up shifter took 1,340 µm², and its 105 fF of wiring (20 fF on LAT, 23 fF on OUT_PRE) made it 5.58 ns slow at slow_hot, against 2.09 ns on the schematic. Splitting each latch half into a row of its own cut that to 959 µm², 86 fF and 4.17 ns. Fix: it is drawn like a standard cell, with tie rails instead of rings and each drain meeting its partner across one channel, at 207 µm², 11.7 fF and 1.91 ns.
+- **Resistor segments too close.** The bias's resistors, drawn as straight segments 0.4 µm apart, broke pSD.b and EXTB.b 105 times. Cause: each segment's implant and EXTBlock reach 0.18 to 0.2 µm past its poly, so neighbours left a notch. Fix: 0.3 µm apart, where they merge.
+- **A device current that the extracted netlist cannot name.** The startup bench read the reference diode's current as `@n.xbias.xmn1...[ids]`, and on the drawn bias every run failed, because the extracted devices are numbered. Fix: the bench reads IB1, the diode's 1:1 copy, and IB2 through zero sources. The start-up pull-up's own current is no longer printed; the 0.64 µA at fast_cold in the datasheet is the schematic's.
+- **Segment heads lowered the bias.** Drawn as four, ten and four straight segments, the bias gave 1.5 % less loop current and 2.2 % less IB2 at tt (4.958 and 4.901 µA against 5.036 and 5.014), so the trim range fell to 0.751 µA against its 0.75 µA row. Cause: each segment adds two contact heads, about 25 Ω each on a 1 µm rppd. Fix: the schematic holds the same segments as the layout, and the rppd segments are shortened to 19.55 and 19.24 µm, which gives 5.034 and 5.014 µA.
+- **A port reached at one height.** The bias's layout stopped with "port IB1 has no room for its label", because IB1 meets the spine at one track. Fix: a port's spine line grows upward to hold its label.
+- **The DAC's unit sigma looked small on twenty seeds.** At L 10 µm the source unit read a sigma that left room for a smaller unit over seeds 1 to 20, and 1.8 % over sixty seeds. Fix: L 15 µm, 1.6 % at fast_cold, which puts the worst DNL over ten samples of every corner at 0.21 LSB and over forty more at fast_cold at 0.30 LSB.
+- **A stale generator in the folded DAC.** The first LVS of the folded DAC failed on the sinks, W 4/L 20 µm in the netlist against W 2/L 10 µm drawn. Cause: the generator's constants had not followed the layout. Fix: one sink unit of W 1/L 10 µm in both.
+- **A floating source unit and a PG short.** Two LVS runs of the folded DAC failed: a unit's source floated because a shared track started at the first contact found rather than the leftmost, and PG met VDD where XMB5's drain, moved to the row's left end, put PG and VDD strips at the same x on interleaved levels. Fix: tracks start at the leftmost contact, and a net that one row alone uses takes its level on that row's side.
+- **Code steps coupled into OUT.** A code step moved the DAC's output current by 0.7 nA across the 2 µs that follows, against 0.23 nA on the old DAC, because the MID and DUMP tracks ran beside NB and PG. Fix: the dump diodes sit next to the spine, a VSS track runs between the quiet and the moving tracks, and a second VDD rail flanks PG. It is now 0.37 to 0.49 nA.
+- **No sum in ngspice's control language.** The first DNL bench stopped on `sum()`. Fix: the bench counts the negative steps as the length of the step vector times the mean of a 0/1 vector.
+- **The integrator's OUT wiring.** The first placement put 21.4 fF of wiring on OUT, where every femtofarad is gain. Fix: OUT takes the lowest track level of both rows with an empty level above it, and the last spine column with an empty column beside it, next to the MIM: 13.0 fF, of which about 5.4 fF is the MIM's own edge to the substrate and to its bottom plate.
+- **The drawn reset's pedestal.** The extracted integrator's pedestal is about 1.2 mV more negative than the schematic's (−2.69 mV at fast_cold against the 4 mV row). Drawing the reset pair as single fingers was tried first and gave −2.98 mV in a cell 16 % larger. Cause: the extracted devices carry pre_layout=0, which shortens the PMOS overlap that cancels the NMOS channel charge in the schematic. Not changed: the row holds with 1.3 mV to spare.
+- **Via stacks and the grid.** The kit's via_stack PCell stopped with a TypeError on via counts given as strings, and KLayout's DRC then failed its 5 nm grid check on the OUT stack and port labels placed at span midpoints on a 2.5 nm grid. Fix: integer counts, and span ends snapped so that their midpoints fall on the grid.
+- **The comparator drawn in rows.** Drawn with the conveyor's rows, rings and spine, the comparator took 5,093 µm² and put 90 fF of wiring on each latch node (the schematic's estimate was 2 fF) and 61 fF on DP and DN. Its first drawing also gave XP 39.6 fF and XN 45.6 fF, because each net's track ran from its first contact to its own spine line and the outer side's wires were longer, and moved the trip point at tt from +6.5 to −14 mV. Fix: it is drawn like a standard cell, one half drawn and turned by 180 degrees about the centre, so that every net of the XP side has an exact twin on the XN side. It is now 466 µm², with 10.8 fF on each latch node, 9.2 fF on DP and DN, and trip points within 0.34 mV of the schematic's.
+- **Cross-coupled pairs only point-symmetric.** In the first compact comparator each cross-coupled device sat in its own half, so a gradient across the cell was not cancelled. Fix: XM3 to XM6 are four units each, A B B A in each half and B A A B in the turned one, which added 148 µm² and 4.9 fF to each latch node.
+- **A lopsided set-reset latch.** With the SR latch drawn once and not turned, DN and XN carried 0.017 and 0.012 fF more than DP and XP, which pulled the trip point at tt down by 0.4 mV. Single-capacitor runs at tt gave about 13.5 mV/fF on DN, 8.3 mV/fF on XN and 14.6 mV/fF from INP to DP. Fix: each NOR is drawn in its own half and turned with it.
+- **CLK beside the latch nodes.** The CLK line at the centre ran 0.25 µm from the XP and XN lines, 1.6 fF each. Fix: XP and XN lines at ±0.6 µm, 1.06 fF.
+- **nBuLay between two wells.** Two separate ntaps about 1 µm apart broke NBL.b (1.5 µm). Fix: the ntaps abut, so their nBuLay is one.
