@@ -160,8 +160,8 @@ The signed-off column (commit dfd8536) was run again beyond its own benches: the
    * - R14
      - The trim DAC is 55,220 um2, 87 % of the drawn area.
      - Area far beyond what its matching needs
-     - Not done in this cut. Folding the DAC comes with drawing the remaining cells.
-     - Open.
+     - The DAC is folded to 9,298 um2. Each binary group's units share one drain node and one switch pair, where every unit had its own pair, and the source unit is 0.5/15 um (7.5 um2 against 15 um2), the smallest whose unit sigma (1.6 % at fast_cold) keeps the DNL well inside half an LSB. The 32 long sink units became four units of 1/10 um at the reference's current density, because their match only moves the code-32 current, which the trim absorbs. The 63 units lie in six columns of fourteen rows with every group common-centroid about the array's centre, and the switch pairs in a row below them. The smaller unit gate also wakes the reference sooner, so rst_n may be released 5.0 us after VDD passes 3.0 V instead of 18.7 us, and the top bench does so. The column, with every cell now drawn, is 22,084 um2 against 63,493 um2 for the conveyor and the old DAC alone.
+     - Rows trim_dnl (worst DNL over ten mismatch samples at each corner, at most 0.5 LSB) and trim_monotonic of signoff/rubec_dac.toml: 0.196, 0.180, 0.206 and 0.200 LSB at tt, slow_hot, fast_cold and slow_cold, no falling step, with trim_range 0.788 uA on the DAC alone; forty more samples at fast_cold gave 0.30 LSB (``signoff sim``, seed 101, outside CI). In signoff/rubec.toml trim_range, trim_step and dac_settling read 0.773 uA, 24.69 nA and at most 2.11 nA on both ramps. Figures from the signoff runs in ``.ci/run`` on 0db6d1f, every cell extracted.
    * - R15
      - A VREF shared by many columns slows each column's reset.
      - Blocks the array mode when it is built
@@ -196,7 +196,7 @@ The column signed off over mismatch and temperature (commit 1f84fe8) was run aga
      - A shared ADC could not take the columns in turn. The reset closed one shifter delay after win fell, so the ADC had to sample each column at the instant its window closed, and a column read 1 µs later gave VREF.
      - The specification's shared ADC could serve one column at a time
      - The logic gets an input clr and an output int_hold. In normal mode win high integrates, win low with clr high resets and win low with clr low holds, all by gates. The trim keeps int_hold low and is unchanged. The README's port table gives the rules: clr high for at least 25 ns before win rises, clr falling while win is high, and the ADC free to sample from 10 ns after win falls until clr rises. The hold is limited by the comparator's floating tail, which pulls a held VOUT at 2.17 V up by up to 0.36 mV in 2 µs. A precharged tail cured that but raised the kickback from 5 to 9 mV to 10 to 16 mV, past what the drift row could hold, so it was not kept. At ff, 85 C the hold reads 0.057 % FS, listed in signoff/pending.
-     - Row hold at every corner: 0.041, 0.041, 0.045 and 0.024 % FS (at most 0.05). Row recovery with 25 ns resets and 20 ns holds: at most 0.054 % FS. The Icarus testbench (2592 checks, 0 failures), the reset test and the routed flow (slack 0.297 and 0.124 ns). All in the signoff run on 48f7093. The hold at ff, 85 C, 0.057 % FS, is listed in signoff/pending.
+     - Row hold at every corner: 0.041, 0.041, 0.045 and 0.024 % FS (at most 0.05). Row recovery with 25 ns resets and 20 ns holds: at most 0.054 % FS. The Icarus testbench (2592 checks, 0 failures), the reset test and the routed flow (slack 0.297 and 0.124 ns). All in the signoff run on 48f7093. The hold at ff, 85 C, 0.057 % FS, was listed in signoff/pending. With every cell drawn (signoff run on 0db6d1f) the row reads 0.031, 0.032, 0.0006 and 0.0001 % FS, and at ff, 85 C the hold bench reads 0.042 % FS at 3.6 V and at 3.0 V (``signoff sim sweeps/crossings.toml hold`` on 0db6d1f, outside CI), so that line left signoff/pending. The README's sampling rule now counts from the hold gate, which closes at most 2.4 ns after win falls: the ADC may sample from 12.5 ns after win falls.
    * - R19
      - The locked reasons for trim_range and trim_step said that the DAC step scales with the shared bias current, which R11's fix made untrue.
      - A locked reason that no longer held
@@ -211,4 +211,4 @@ The column signed off over mismatch and temperature (commit 1f84fe8) was run aga
      - ``.ci/run`` took about 1770 s on 8 cores on a clean clone, before five more cells are drawn.
      - CI at the edge of its 30-minute aim
      - The top bench's trtol follows the phase: 1 for the power-up and across each window's edges and its hold, 20 for the MSB step and the offset, and 500 through the rest of the trim with 100 around each of the comparator's decisions. Run beside the old schedule on the new deck, every printed figure was the same to the last printed digit at the four corners, and each run took 16 to 17 % less wall time on a loaded machine. On the old deck the same schedule took 25 to 28 % fewer iterations. The hold bench and the longer inl and model decks then took more than that back, so the model bench now runs its column and inl decks beside its block decks (the same figures at tt, 184 s against 404 s), and the rows with the longest runs start first, because signoff started the runs in the order of their rows and the model bench with the inl deck had run alone at the end.
-     - ``.ci/run`` on clean clones with an empty HOME and 8 cores: 2180 s on 48f7093 (spec 1651 s, faults 460 s), then 1800 s on a383246 (spec 1408 s, faults 336 s), both SIGNOFF PASS on all four configurations with the same values.csv. On c718ef6 it took 1847 s (spec 1389 s, faults 400 s) with the same values.csv. CI sits at or just above its 30 minutes, so the room for five more drawn cells is not won here: the hold bench and the steering's extra edges in the inl and model decks took what the top bench gave back.
+     - ``.ci/run`` on clean clones with an empty HOME and 8 cores: 2180 s on 48f7093 (spec 1651 s, faults 460 s), then 1800 s on a383246 (spec 1408 s, faults 336 s), both SIGNOFF PASS on all four configurations with the same values.csv. On c718ef6 it took 1847 s (spec 1389 s, faults 400 s) with the same values.csv. CI sits at or just above its 30 minutes, so the room for five more drawn cells is not won here: the hold bench and the steering's extra edges in the inl and model decks took what the top bench gave back. With every cell drawn, ``.ci/run`` on 0db6d1f took 1523 s (spec 999 s, faults 292 s, the nine other configurations about 160 s): the folded DAC's reference wakes sooner, so the top bench starts the trim 13.7 us earlier and its runs are about a third shorter.
