@@ -211,4 +211,4 @@ The column signed off over mismatch and temperature (commit 1f84fe8) was run aga
      - ``.ci/run`` took about 1770 s on 8 cores on a clean clone, before five more cells are drawn.
      - CI at the edge of its 30-minute aim
      - The top bench's trtol follows the phase: 1 for the power-up and across each window's edges and its hold, 20 for the MSB step and the offset, and 500 through the rest of the trim with 100 around each of the comparator's decisions. Run beside the old schedule on the new deck, every printed figure was the same to the last printed digit at the four corners, and each run took 16 to 17 % less wall time on a loaded machine. On the old deck the same schedule took 25 to 28 % fewer iterations. The hold bench and the longer inl and model decks then took more than that back, so the model bench now runs its column and inl decks beside its block decks (the same figures at tt, 184 s against 404 s), and the rows with the longest runs start first, because signoff started the runs in the order of their rows and the model bench with the inl deck had run alone at the end.
-     - ``.ci/run`` on clean clones with an empty HOME and 8 cores: 2180 s on 48f7093 (spec 1651 s, faults 460 s), then 1800 s on a383246 (spec 1408 s, faults 336 s), both SIGNOFF PASS on all four configurations with the same values.csv. On c718ef6 it took 1847 s (spec 1389 s, faults 400 s) with the same values.csv. CI sits at or just above its 30 minutes, so the room for five more drawn cells is not won here: the hold bench and the steering's extra edges in the inl and model decks took what the top bench gave back. With every cell drawn, ``.ci/run`` on 0db6d1f took 1523 s (spec 999 s, faults 292 s, the nine other configurations about 160 s): the folded DAC's reference wakes sooner, so the top bench starts the trim 13.7 us earlier and its runs are about a third shorter.
+     - ``.ci/run`` on clean clones with an empty HOME and 8 cores: 2180 s on 48f7093 (spec 1651 s, faults 460 s), then 1800 s on a383246 (spec 1408 s, faults 336 s), both SIGNOFF PASS on all four configurations with the same values.csv. On c718ef6 it took 1847 s (spec 1389 s, faults 400 s) with the same values.csv. CI sits at or just above its 30 minutes, so the room for five more drawn cells is not won here: the hold bench and the steering's extra edges in the inl and model decks took what the top bench gave back. With every cell drawn, ``.ci/run`` on 0db6d1f took 1523 s (spec 999 s, faults 292 s, the eight other configurations about 160 s), and on b49b90e, with the same circuit and figures, 1405 s: the folded DAC's reference wakes sooner, so the top bench starts the trim 13.7 us earlier and its runs are about a third shorter.

@@ -59,7 +59,7 @@ Every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on a
 | untrimmed_offset_sigma (stretch) | ≤ 100 nA | 137.6 nA, unmet | fast_cold, 10 samples | every cell extracted |
 | dynamic_range (stretch) | ≥ 62 dB | 62.2 dB | fast_cold | model, full-scale sine over the noise on the real node |
 
-The run ends in `SIGNOFF PASS`, and so does each of the other nine configurations in signoff/: the seven cells alone, each with DRC, LVS, extraction and its own row (see Layout), and the noise row at the crossings where it was tightest (`signoff/rubec_crossings.toml`). Every binding row is met and every part of the specification is built, so signoff/pending holds no row. Its comments list what misses outside the rows: the stretch row for the untrimmed offset (137.6 nA sigma at fast_cold, because IQ was raised to 1.5 IB to hold the amplitude-dependent lag, and the trim absorbs it) and the INL aims that are not met.
+The run ends in `SIGNOFF PASS`, and so does each of the other eight configurations in signoff/: the seven cells alone, each with DRC, LVS, extraction and its own row (see Layout), and the noise row at the crossings where it was tightest (`signoff/rubec_crossings.toml`). Every binding row is met and every part of the specification is built, so signoff/pending holds no row. Its comments list what misses outside the rows: the stretch row for the untrimmed offset (137.6 nA sigma at fast_cold, because IQ was raised to 1.5 IB to hold the amplitude-dependent lag, and the trim absorbs it) and the INL aims that are not met.
 
 Drawing the cells moved the figures little, and most of them the right way. The nominal INL went from 0.170, 0.207, 0.314 and 0.220 % FS to 0.167, 0.195, 0.283 and 0.201 % FS at tt, slow_hot, fast_cold and slow_cold, and the worst of the ten inl_mismatch samples from 0.386 to 0.306 % FS. The hold's worst corner went from 0.045 to 0.032 % FS; the cause of the change was not isolated. The function error rose by about 1.5 % FS at every corner (13.66 % FS at fast_cold against 12.12), because VOUT now carries the integrator's own wiring (about 15 fF more on the node at tt) on top of the column's estimated route, and the ideal output uses the node copy's C. The model agrees with the column within 0.39 % FS at ±8 µA, and its INL lies within 0.095 % FS of the inl deck's at slow_hot, against a limit of 0.1 % FS: that row has the least margin of the run. `make mismatch` and `make crossings` were not run again on the drawn column, so the datasheet's tables from them name their older runs.
 
@@ -110,7 +110,7 @@ make test
 
 CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test`, prints `signoff/pending` and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`. `make crossings` runs every short bench, the recovery bench and the top bench once at the seven crossings of the specification's ranges (sweeps/crossings.toml, about 25 minutes on 5 cores, outside CI); `python3 doc/crossings_table.py --commit SHA` types its table into the datasheet. `make mismatch` runs the model bench, which runs the inl deck as well, at twenty mismatch samples of slow_hot and slow_cold and ten of tt and fast_cold (sweeps/model_mismatch.toml, about 90 minutes on 6 cores, outside CI). `make drift-logic` runs the top bench and the drift bench on the same ten samples at tt and prints the logic's codes and offsets beside the DC search's (about 7 minutes on 4 cores, outside CI). `make rtl-bench` runs the trim logic's Icarus testbench and reset test, and `make flow` the stock OpenROAD flow in build/flow.
 
-Every transient bench sets its largest step on purpose, with the reason in the deck. The top bench, for example, runs on KLU with a 200 ns cap and sets trtol by phase: 1 for the power-up and across each window's edges and its hold, 20 for the MSB step and the offset, and 500 for the rest of the trim with 100 around each comparator decision. The whole of `.ci/run` on 0db6d1f took 1523 s (25 minutes) on 8 cores, layout, tests and the ten configurations included: 999 s for the spec check of signoff/rubec.toml, 292 s for its three planted faults, and about 160 s for the nine other configurations, 118 s of it the comparator's 80 offset runs. The same run on c718ef6, with two cells drawn, took 1847 s (spec 1389 s, faults 400 s). The top bench's runs became about a third shorter because the trim now starts 13.7 µs earlier, once the folded DAC's reference has woken. It was not timed on fewer cores.
+Every transient bench sets its largest step on purpose, with the reason in the deck. The top bench, for example, runs on KLU with a 200 ns cap and sets trtol by phase: 1 for the power-up and across each window's edges and its hold, 20 for the MSB step and the offset, and 500 for the rest of the trim with 100 around each comparator decision. The whole of `.ci/run` on 0db6d1f took 1523 s (25 minutes) on 8 cores, layout, tests and the nine configurations included: 999 s for the spec check of signoff/rubec.toml, 292 s for its three planted faults, and about 160 s for the eight other configurations, 118 s of it the comparator's 80 offset runs. On b49b90e, whose circuit is the same, it took 1405 s (spec 941 s, faults 257 s) and printed the same figures. The same run on c718ef6, with two cells drawn, took 1847 s (spec 1389 s, faults 400 s). The top bench's runs became about a third shorter because the trim now starts 13.7 µs earlier, once the folded DAC's reference has woken. It was not timed on fewer cores.
 
 ## Logic ports
 

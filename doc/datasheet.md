@@ -2,7 +2,7 @@
 
 RUBEC reads one column of an analog in-memory-compute array on IHP SG13G2. The bitline current, up to ±10 µA of either sign, flows into X of a class AB CCII+ conveyor, which holds X at the Y voltage and copies the current to Z. Z discharges (for a positive current) a 1.25 pF integrating node for a 100 ns window, so the output at the end of the window is VOUT − VREF = −Ix·T/C, and ±10 µA gives ∓0.8 V. The column ends the window itself by steering Z off the node, and holds VOUT for a shared ADC until the next reset is asked for. At start-up a 6-bit SAR trims the conveyor's offset with a current DAC into X.
 
-Unless a line says otherwise, every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on a clean clone of commit 0db6d1f, which ended in SIGNOFF PASS on all ten configurations. Every cell is drawn, and every bench of that run simulates the seven cells from their extracted layout (capacitance only). The wires between the cells are not drawn, and spice/rubec_column.sp estimates them (X 10 fF, Z 8 fF, VOUT 12 fF). Figures of the model say so; the model bench makes its block runs on the same netlists in the same signoff run. The INL over mismatch comes from `make mismatch` on commit 99d65e5 and the crossings from `make crossings` on commit e7645bc, both before the cells were drawn, and neither was run again. Budget figures come from `python3 -m rubec.budget` and say so.
+Unless a line says otherwise, every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on a clean clone of commit 0db6d1f, which ended in SIGNOFF PASS on all nine configurations in signoff/. Every cell is drawn, and every bench of that run simulates the seven cells from their extracted layout (capacitance only). The wires between the cells are not drawn, and spice/rubec_column.sp estimates them (X 10 fF, Z 8 fF, VOUT 12 fF). Figures of the model say so; the model bench makes its block runs on the same netlists in the same signoff run. The INL over mismatch comes from `make mismatch` on commit 99d65e5 and the crossings from `make crossings` on commit e7645bc, both before the cells were drawn, and neither was run again. Budget figures come from `python3 -m rubec.budget` and say so.
 
 ## Operating conditions
 
