@@ -2,9 +2,8 @@
 
 import sys
 
-import klayout.db as db
-
-from rubec_draw import CONT, METAL1, METAL2, METAL3, NWELL, POLY, PSD, THICK_OXIDE, VIA, VIA1, VIA2, Canvas, nm, write
+from rubec_draw import (CONT, METAL1, METAL2, METAL3, NWELL, POLY, PSD, THICK_OXIDE, VIA, VIA1, VIA2, Canvas, span, strip,
+                        write)
 
 # The comparator is drawn once as the P half and turned by 180 degrees about the origin into the N
 # half, so that XP and XN, DP and DN, and INP and INN see the same wires and neighbours. The input
@@ -105,14 +104,6 @@ VDD_LANDING = 7.30
 VSS_PAD = -6.30
 
 
-def strip(left, length, n):
-    return left + 0.15 + n * (0.38 + length)
-
-
-def span(length, fingers=1):
-    return 0.3 + fingers * (0.38 + length)
-
-
 def column_lefts():
     lefts, x = [], COLUMN_LEFT
     for _, nmos, _ in COLUMNS:
@@ -136,18 +127,6 @@ EXITS = ([("DP", 2.01, 5.65, 2.01), ("TAIL", 1.05, 3.40, 0.88)]
          + [(net, x, N_MIDDLE, x) for net in ("DP", "DN") for x in column_strips(net)])
 
 
-def place(canvas, name, x, y, turned, **params):
-    """A PCell with its lower left at (x, y), or that placement turned by 180 degrees about the origin."""
-    if not turned:
-        return canvas.pcell(name, x, y, **params)
-    key = (name, tuple(sorted(params.items())))
-    if key not in canvas.variants:
-        canvas.variants[key] = canvas.layout.create_cell(name, "SG13_dev", params)
-    variant = canvas.variants[key]
-    canvas.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(db.Trans.R180, nm(-x), nm(-y))))
-    return variant
-
-
 class Half:
     """Drawing in the P half's coordinates; sign -1 turns it about the origin into the N half."""
 
@@ -161,11 +140,15 @@ class Half:
     def square(self, layer, x, y, size):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
+    def place(self, name, left, bottom, **params):
+        """A PCell with its lower left at (left, bottom), turned with the half."""
+        self.canvas.pcell(name, self.sign * left, self.sign * bottom, turned=self.sign < 0, **params)
+
     def device(self, name, left, bottom, width, length, fingers=1):
-        place(self.canvas, name, left, bottom, self.sign < 0, w=f"{width:.4g}u", l=f"{length:.4g}u", ng=str(fingers))
+        self.place(name, left, bottom, w=f"{width:.4g}u", l=f"{length:.4g}u", ng=str(fingers))
 
     def tap(self, name, left, bottom, right, top):
-        place(self.canvas, name, left, bottom, self.sign < 0, w=f"{right - left:.4g}u", l=f"{top - bottom:.4g}u")
+        self.place(name, left, bottom, w=f"{right - left:.4g}u", l=f"{top - bottom:.4g}u")
         self.rect(METAL1, left, bottom, right, top)
 
     def contact(self, x, y):

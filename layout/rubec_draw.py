@@ -62,6 +62,16 @@ def nm(value):
     return int(round(value * 1000))
 
 
+def span(length, fingers=1):
+    """Width of a MOS PCell's Activ: an end strip and one finger with its strip each, um."""
+    return 0.3 + fingers * (0.38 + length)
+
+
+def strip(left, length, n):
+    """Middle of contact strip n of a MOS PCell whose Activ starts at left, um."""
+    return left + 0.15 + n * (0.38 + length)
+
+
 class Canvas:
     """One top cell with rectangle and PCell helpers in um."""
 
@@ -83,12 +93,14 @@ class Canvas:
         self.rect(METAL3_PIN, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
         self.cell.shapes(self.layout.layer(*METAL3_LABEL)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
 
-    def pcell(self, name, x, y, flip=False, **params):
+    def pcell(self, name, x, y, flip=False, turned=False, **params):
+        """A PCell placed at (x, y), mirrored about its x axis when flipped, or turned by 180 degrees."""
         key = (name, tuple(sorted(params.items())))
         if key not in self.variants:
             self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
         variant = self.variants[key]
-        self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(db.Trans.M0 if flip else db.Trans.R0, nm(x), nm(y))))
+        rotation = db.Trans.R180 if turned else db.Trans.M0 if flip else db.Trans.R0
+        self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(rotation, nm(x), nm(y))))
         return variant
 
     def shapes_of(self, cell, layer):
@@ -120,7 +132,7 @@ class Unit:
         return cls(kind, finger, length, [source if n % 2 == 0 else drain for n in range(fingers + 1)], [gate] * fingers)
 
     def width(self):
-        return 0.3 + self.fingers * (0.38 + self.length)
+        return span(self.length, self.fingers)
 
     def place(self, canvas, x, edge, flip=False):
         """Places the PCell with its gate side on edge, below the fingers or, when flipped, above them."""

@@ -2,7 +2,7 @@
 
 import sys
 
-from rubec_draw import CONT, METAL1, METAL2, METAL3, NWELL, POLY, THICK_OXIDE, VIA, VIA1, VIA2, Canvas, write
+from rubec_draw import CONT, METAL1, METAL2, METAL3, NWELL, POLY, THICK_OXIDE, VIA, VIA1, VIA2, Canvas, span, strip, write
 
 # We draw this one like a standard cell, with tie rails and no guard rings, because nine sit in every
 # column and their wiring sets the delay. The LAT half lies right of x = 0 and the LATB half is its
@@ -43,14 +43,6 @@ VDDL_RAIL = (-6.35, -5.35)
 # thin inverters, drains on their left strips under the latch pull-down gates
 XI1 = LATCH + 0.98
 XI2 = -(LATCH + 1.28)
-
-
-def strip(left, length, n):
-    return left + 0.15 + n * (0.38 + length)
-
-
-def span(length, fingers=1):
-    return 0.3 + fingers * (0.38 + length)
 
 
 class Side:
