@@ -234,15 +234,17 @@ class Array:
 
 # Array units: kind, finger W and L (um) as in spice/rubec_dac.sp. A source unit is one 25 nA
 # current source, XMB5 and XMD1 are source units as fingers, and XMB3, XMB4 and the sinks are sink
-# units. XMB1 is two input units, XMB2 one reference unit, and XMD2 and XMD3 are a diode unit each.
+# units, the sinks on OUT 0.5 % longer. XMB1 is two input units, XMB2 one reference unit, and XMD2 and
+# XMD3 are a diode unit each.
 # The short end dummies close the source rows.
 DAC_UNITS = {
     "source": ("pmos", 0.5, 15),
     "end": ("pmos", 0.5, 1),
     "switch": ("pmos", 0.5, 0.5),
     "input": ("pmos", 2.5, 4),
-    "reference": ("pmos", 0.705, 4),
+    "reference": ("pmos", 1.75, 8.82),
     "sink": ("nmos", 1, 10),
+    "sink_out": ("nmos", 1, 10.05),
     "diode": ("nmos", 1, 2),
 }
 
@@ -369,7 +371,7 @@ def nmos_row():
     MID and DUMP move with the code, so the diodes sit nearest the spine, where their tracks are
     short, and the VSS track runs between the quiet NB and PG tracks and the others.
     """
-    sink = lambda drain: unit("sink", ["VSS", drain], ["NB"])
+    sink = lambda drain: unit("sink_out" if drain == "OUT" else "sink", ["VSS", drain], ["NB"])
     order = ["OUT", "NB", "PG", "OUT", "OUT", "PG", "NB", "OUT"]
     units = [sink(drain) for drain in order]
     units += [unit("diode", ["VSS", "MID", "VSS"], ["MID", "MID"]), unit("diode", ["MID", "DUMP", "MID"], ["DUMP", "DUMP"])]

@@ -86,11 +86,11 @@ class Design:
     dac_unit_area: float = 4e-12
     comparator_reference: float = 20e-3  # below VREF, half an LSB over the trim window
     # Changes from 0 to 85 C, from the drift bench at tt. The offset, IQ gm/Id dVth, barely moves
-    # because IQ rises as gm/Id falls; the loop current rises by 20 %, and the DAC's own mirrors
-    # take 5 % off whatever reference they get.
+    # because IQ rises as gm/Id falls; the loop current rises by 20 %, and the DAC's own mirrors,
+    # whose reference fingers are as wide as their input's, hold their ratio within 0.2 %.
     offset_rise: float = -0.03
     loop_rise: float = 0.20
-    dac_chain_rise: float = -0.05
+    dac_chain_rise: float = -0.002
     dac_reference_flat: bool = True     # IB2 through rhigh over rppd rather than a copy of the loop
     reset_pedestal_current: float = 2.5e-9
     flicker_low: float = 1e3         # Hz, the slowest drift after a trim that the budget counts
@@ -332,7 +332,8 @@ def budget(design=Design(), process=TYPICAL):
         "bandwidth_mhz": bandwidth * 1e-6,
         "comparator_sigma_mv": comparator_sigma * 1e3,
         "headroom_v": headroom,
-        "dac_range_ua": 31 * d.dac_lsb * 1e6,
+        # code 32 sits half a step above zero, which leaves 31.5 steps each side
+        "dac_range_ua": 31.5 * d.dac_lsb * 1e6,
     }
 
 

@@ -247,8 +247,8 @@ class TrimColumn:
     """The column during a trim step, at tt from the dac, comp and top benches."""
     c_node: float = 1.25e-12          # F, integrating node with its loads
     trim_window: float = 2e-6         # s, integration of one trim step
-    dac_lsb: float = 24.7e-9          # A, DAC step
-    dac_zero_code: int = 32           # code at which the DAC adds nothing
+    dac_lsb: float = 24.9e-9          # A, DAC step
+    dac_zero_code: int = 32           # code from which the steps count; the DAC's current there, half a step, is in offset_current
     comparator_reference: float = 20e-3   # V below VREF, half an LSB over the trim window
     comparator_sigma: float = 4.0e-3  # V, comparator input offset sigma
 

@@ -10,7 +10,11 @@ UNIT_L = 15.0
 # sink unit, 200 nA
 SINK_W = 1.0
 SINK_L = 10.0
-REFERENCE_W = 0.705
+# the output sinks, 0.5 % longer than a sink unit
+SINK_OUT_L = 10.05
+# XMB2, one finger wide enough (1.4 um and up) to share XMB1's narrow-width shift, short enough to sit beside its switch
+REFERENCE_W = 1.75
+REFERENCE_L = 8.82
 SWITCH_W = 0.5
 SWITCH_L = 0.5
 
@@ -42,8 +46,10 @@ def netlist():
         "",
         "* input diode, 5 uA from IB, long L for a strong-inversion reference, drawn as two 2-finger units",
         mos("XMB1", "IB", "IB", "VDD", "VDD", "pmos", 10, 4, 4),
-        "* 0.4 uA reference, width set at tt for a 24.2 to 24.7 nA step over a 2 % spread of IB2, inside the range and step rows",
-        mos("XMB2", "NB", "IB", "VDD", "VDD", "pmos", REFERENCE_W, 4),
+        "* 0.39 uA reference, L set for a 24.9 nA step at tt. The finger is wide, so XMB1 and XMB2 see the",
+        "* same narrow-width shift of threshold and the ratio holds within 0.2 % from 0 to 85 C. At 0.705/4 um",
+        "* it was 10 % high and fell 3.6 % over that span, and took the step with it.",
+        mos("XMB2", "NB", "IB", "VDD", "VDD", "pmos", REFERENCE_W, REFERENCE_L),
         "",
         f"* A sink unit carries 200 nA at W/L {SINK_W:g}/{SINK_L:g}, the current density of a strong-inversion",
         "* mirror. Its L sets how much the code-32 current follows VDD, about 9 nA/V, because XMB4's",
@@ -62,9 +68,10 @@ def netlist():
         mos("XMD2", "DUMP", "DUMP", "MID", "VSS", "nmos", 2, 2, 2),
         mos("XMD3", "MID", "MID", "VSS", "VSS", "nmos", 2, 2, 2),
         "",
-        "* sinks, 0.8 uA from OUT as four sink units",
-        "* Their match only moves the code-32 current, which the trim absorbs.",
-        mos("XMS", "OUT", "NB", "VSS", "VSS", "nmos", 4 * SINK_W, SINK_L, 4),
+        "* sinks, 0.8 uA from OUT as four sink units less 0.5 %",
+        f"* L {SINK_OUT_L:g} um puts the code-32 current about half a step above zero, so the range is 31.5 steps",
+        "* each side. Their match only moves that current, which the trim absorbs.",
+        mos("XMS", "OUT", "NB", "VSS", "VSS", "nmos", 4 * SINK_W, SINK_OUT_L, 4),
         "",
         "* steering switches, one pair a group",
         "* They run in triode. The MSB pair drops about 30 mV at 0.8 uA, which moves its step by 0.001 LSB.",
@@ -76,7 +83,7 @@ def netlist():
         "",
         "* source units, 25 nA each",
         f"* {UNIT_W * UNIT_L:g} um2 gives a unit sigma of 1.6 % at fast_cold. The worst DNL over ten mismatch samples",
-        "* of every corner is 0.21 LSB against 0.5, and 0.30 LSB over forty more at fast_cold. L sets the match,",
+        "* of every corner is 0.33 LSB against 0.5, at fast_cold. L sets the match,",
         "* because in strong inversion the threshold term falls as 1/L at a given current, and W 0.5 keeps the",
         "* width term near 0.6 %.",
     ]

@@ -48,7 +48,7 @@ def test_end_point_deviation():
 def test_budget_figures_at_tt():
     result = budget.budget()
     assert result["noise_terms_mv"]["reset kT/C"] == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / 1.184e-12) * 1e3, rel=1e-6)
-    assert result["dac_range_ua"] == pytest.approx(0.775)
+    assert result["dac_range_ua"] == pytest.approx(0.7875)
     assert 100 < result["power_uw"] < 230
     assert result["comparator_sigma_mv"] < 5
     assert result["trimmed_na"] < 50
@@ -153,7 +153,7 @@ def test_drift_follows_the_dac_reference():
     flat = budget.budget(budget.Design(), budget.TYPICAL)
     loop = budget.budget(dataclasses.replace(budget.Design(), dac_reference_flat=False), budget.TYPICAL)
     sigma = flat["untrimmed_sigma_na"]
-    # step against offset: |0.95 - 1 + 0.03| flat, |1.2 * 0.95 - 1 + 0.03| from the loop
-    assert flat["drift_terms_na"]["step against offset, 3 sigma"] == pytest.approx(3 * sigma * 0.02, rel=1e-6)
-    assert loop["drift_terms_na"]["step against offset, 3 sigma"] == pytest.approx(3 * sigma * 0.17, rel=1e-6)
-    assert flat["drift_na"] == pytest.approx(12.5 + 3 * sigma * 0.02, rel=1e-6)
+    # step against offset: |0.998 - 1 + 0.03| flat, |1.2 * 0.998 - 1 + 0.03| from the loop
+    assert flat["drift_terms_na"]["step against offset, 3 sigma"] == pytest.approx(3 * sigma * 0.028, rel=1e-6)
+    assert loop["drift_terms_na"]["step against offset, 3 sigma"] == pytest.approx(3 * sigma * 0.2276, rel=1e-6)
+    assert flat["drift_na"] == pytest.approx(12.5 + 3 * sigma * 0.028, rel=1e-6)

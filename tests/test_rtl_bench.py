@@ -71,7 +71,7 @@ def test_figures_of_the_other_bench_are_not_taken():
 
 def test_plusargs_carry_the_model_numbers():
     arguments = rtl_bench.plusargs(trim_column())
-    assert arguments == ["+c_node=1.25e-12", "+trim_window=2e-06", "+dac_lsb=2.47e-08", "+comparator_reference=0.02",
+    assert arguments == ["+c_node=1.25e-12", "+trim_window=2e-06", "+dac_lsb=2.49e-08", "+comparator_reference=0.02",
                          "+comparator_sigma=0.004", "+dac_zero_code=32", "+seed=1"]
     other = dataclasses.replace(trim_column(), c_node=2.5e-12, dac_lsb=12.35e-9)
     assert rtl_bench.plusargs(other)[:3] == ["+c_node=2.5e-12", "+trim_window=2e-06", "+dac_lsb=1.235e-08"]
