@@ -18,7 +18,7 @@ ROWS = (
     ("bias_startup", "Bias after 100 ns / 1 ms ramps (µA)", "2.5 to 10"),
     ("comparator_offset_sigma", "Comparator offset sigma, 20 samples (mV)", "≤ 5"),
     ("dac_settling", "DAC code-32 settling at the MSB step, 1 µs / 1 ms ramps (nA)", "≤ 5"),
-    ("trim_range", "DAC range (µA)", "≥ 0.75 at tt"),
+    ("trim_range", "DAC range (µA)", "≥ 0.75"),
     ("trim_step", "DAC step (nA)", "≤ 25 at tt"),
     ("trimmed_offset", "Trimmed offset, nominal (nA)", "≤ 50"),
     ("function", "End-of-window error after trim (% FS)", "≤ 20"),
@@ -48,10 +48,19 @@ def cell(numbers):
 
 
 def drawn_cells(config):
-    """The cells that the sweep simulates from their extracted layout."""
+    """The cells that the sweep simulates from their extracted layout: every cell of [library] when it
+    gives a layout, and each [[cell]] that gives its own (an empty layout takes the default away)."""
     with open(config, "rb") as stream:
-        cells = tomllib.load(stream).get("cell", [])
-    return [entry["name"] for entry in cells if "layout" in entry]
+        settings = tomllib.load(stream)
+    library = settings.get("library", {})
+    drawn = list(library.get("cells", [])) if library.get("layout") else []
+    for entry in settings.get("cell", []):
+        name = entry["name"]
+        if entry.get("layout") and name not in drawn:
+            drawn.append(name)
+        elif "layout" in entry and not entry["layout"] and name in drawn:
+            drawn.remove(name)
+    return drawn
 
 
 def table(values, netlists, commit, drawn):
@@ -59,7 +68,7 @@ def table(values, netlists, commit, drawn):
     lines = [
         BEGIN,
         f"`make crossings` on commit {commit}. Cells simulated from their extracted layout (capacitance only), "
-        f"as the sweep's configuration sets: {extracted}; the others from their schematics. "
+        f"as the sweep's configuration sets: {extracted}; any other from its schematic. "
         f"The netlist column of signoff's values reads: {', '.join(sorted(netlists))}.",
         "",
         "| Figure | Limit | " + " | ".join(CORNERS) + " |",

@@ -86,7 +86,7 @@ The first cut (commit a8882fe) was reviewed as netlists and waveforms, with tria
      - The crossings of the ranges had not been run.
      - Corners not closed
      - Every short bench, the recovery bench and the top bench run once at seven crossings: ss, 0 C, 3.6 V; ff, 85 C at 3.0 and 3.6 V; ss MOS with bcs passives hot and cold; ff MOS with wcs passives hot and cold.
-     - ``make crossings`` on a68ee95 (sweeps/crossings.toml, about 25 minutes on 5 cores): every row met at every crossing (extracted); its table is in the datasheet. The DAC's range and step, binding at tt only, are printed there (0.650 to 0.991 uA, 20.8 to 31.9 nA). Run again on e7645bc, with the DAC's reference flat over temperature: every row met, the step 22.9 to 25.2 nA, the recovery row at most 0.172 % FS.
+     - ``make crossings`` on a68ee95 (sweeps/crossings.toml, about 25 minutes on 5 cores): every row met at every crossing (extracted), with the DAC's range and step printed for reading (0.650 to 0.991 uA, 20.8 to 31.9 nA). Run again on e7645bc, with the DAC's reference flat over temperature: every row met, the step 22.9 to 25.2 nA, the recovery row at most 0.172 % FS. On 7611d4d, every cell drawn, the range holds as a row at every crossing (0.752 uA at worst) and every row is met; its table is in the datasheet.
    * - R3
      - The reset switch's time constant was about 10 ns at tt. Current during the reset parks VOUT off VREF, a short reset after a full-scale or overload window leaves a residue, and an ADC switch that closes after the reset opens shares its charge; no bench ran these and no rule was stated.
      - Every windowed output in a controller's hands
@@ -145,7 +145,7 @@ The signed-off column (commit dfd8536) was run again beyond its own benches: the
    * - R11
      - With the code found at one end of the temperature range and held, ten samples read after a change to the other end gave up to 51.9 nA at ff, 3.6 V from 0 to 85 C, before the SAR's own residual.
      - The main figure held only at the trim's temperature
-     - The drift bench (benches/drift.sp with rubec/drift_post.py) sweeps every code at 0 C and at 85 C on one mismatch draw and runs the SAR's decision on each sweep. It showed that the raw offset moves by only 1 to 4 % from 0 to 85 C, because IQ rises with the loop current as the mirrors' gm/Id falls, while the DAC step, a copy of the loop current, rose by 13 to 15 %. Three attempts to lower the raw offset through the mirrors cut the drift to 36.6 to 47.7 nA but raised the nominal INL at slow_cold by 0.05 to 0.14 % FS (doc/design_failures.md). The fix makes the DAC step follow the offset instead: rubec_bias feeds IB2 through a degenerated mirror with rhigh on its input and rppd on its output, so the DAC step falls by 5 % from 0 to 85 C. The budget carries the drift as a term.
+     - The drift bench (benches/drift.sp with rubec/drift_post.py) sweeps every code at 0 C and at 85 C on one mismatch draw and runs the SAR's decision on each sweep. It showed that the raw offset moves by only 1 to 4 % from 0 to 85 C, because IQ rises with the loop current as the mirrors' gm/Id falls, while the DAC step, a copy of the loop current, rose by 13 to 15 %. Three attempts to lower the raw offset through the mirrors cut the drift to 36.6 to 47.7 nA but raised the nominal INL at slow_cold by 0.05 to 0.14 % FS (doc/design_failures.md). The fix takes the loop's rise out of the DAC step: rubec_bias feeds IB2 through a degenerated mirror with rhigh on its input and rppd on its output, so IB2 is flat over temperature, and since R22 the DAC's own mirrors hold the step within 0.8 % from 0 to 85 C. The budget carries the drift as a term.
      - Row offset_drift at tt, slow_hot and fast_cold, ten samples each, with the worst code that a comparator within 22 mV of its reference could leave: worst of ten samples 28.2 nA at tt, 35.9 nA at ss 3.0 V and 29.0 nA at ff 3.6 V (22.8, 20.0 and 20.4 nA with an exact comparator) (limit 50 nA). ``make drift-logic`` on 2c35085: at ten samples of tt the DC search picked the logic's code or one above it (three of ten), and the DC offset at the logic's code lay within 4.6 nA of the logic's 1 us offset.
    * - R12
      - The model gave 0.07 % FS of INL at fast_cold against 0.22 % FS from the inl bench, and its mismatch sweep did not share the inl bench's draws.
@@ -161,7 +161,7 @@ The signed-off column (commit dfd8536) was run again beyond its own benches: the
      - The trim DAC is 55,220 um2, 87 % of the drawn area.
      - Area far beyond what its matching needs
      - The DAC is folded to 9,298 um2. Each binary group's units share one drain node and one switch pair, where every unit had its own pair, and the source unit is 0.5/15 um (7.5 um2 against 15 um2), the smallest whose unit sigma (1.6 % at fast_cold) keeps the DNL well inside half an LSB. The 32 long sink units became four units of 1/10 um at the reference's current density, because their match only moves the code-32 current, which the trim absorbs. The 63 units lie in six columns of fourteen rows with every group common-centroid about the array's centre, and the switch pairs in a row below them. The smaller unit gate also wakes the reference sooner, so rst_n may be released 5.0 us after VDD passes 3.0 V instead of 18.7 us, and the top bench does so. The column, with every cell now drawn, is 22,084 um2 against 63,493 um2 for the conveyor and the old DAC alone.
-     - Rows trim_dnl (worst DNL over ten mismatch samples at each corner, at most 0.5 LSB) and trim_monotonic of signoff/rubec_dac.toml: 0.196, 0.180, 0.206 and 0.200 LSB at tt, slow_hot, fast_cold and slow_cold, no falling step, with trim_range 0.788 uA on the DAC alone; forty more samples at fast_cold gave 0.30 LSB (``signoff sim``, seed 101, outside CI). In signoff/rubec.toml trim_range, trim_step and dac_settling read 0.773 uA, 24.69 nA and at most 2.11 nA on both ramps. Figures from the signoff runs in ``.ci/run`` on 0db6d1f, every cell extracted.
+     - Rows trim_dnl (worst DNL over ten mismatch samples at each corner, at most 0.5 LSB) and trim_monotonic of signoff/rubec_dac.toml: 0.306, 0.269, 0.329 and 0.317 LSB at tt, slow_hot, fast_cold and slow_cold, no falling step (``signoff run signoff/rubec_dac.toml`` on 7611d4d). In signoff/rubec.toml trim_range, trim_step and dac_settling read 0.761 uA (slow_hot), 24.91 nA and at most 2.13 nA on both ramps (signoff run on 7611d4d). Every cell extracted.
    * - R15
      - A VREF shared by many columns slows each column's reset.
      - Blocks the array mode when it is built
@@ -200,7 +200,7 @@ The column signed off over mismatch and temperature (commit 1f84fe8) was run aga
    * - R19
      - The locked reasons for trim_range and trim_step said that the DAC step scales with the shared bias current, which R11's fix made untrue.
      - A locked reason that no longer held
-     - The lock now says that away from typical the trim is judged by its result, trimmed_offset. signoff/rubec.limits.toml is an exact copy of it.
+     - The lock now says that away from typical the step is judged by the trim's result, trimmed_offset; trim_range binds at every corner (R22). signoff/rubec.limits.toml is an exact copy of it.
      - The lock check of ``signoff run`` in ``.ci/run`` (48f7093, PASS).
    * - R20
      - The mismatch sweep's row model_inl_mismatch failed at one slow_cold sample, and signoff/pending did not say so.
@@ -212,3 +212,8 @@ The column signed off over mismatch and temperature (commit 1f84fe8) was run aga
      - CI at the edge of its 30-minute aim
      - The top bench's trtol follows the phase: 1 for the power-up and across each window's edges and its hold, 20 for the MSB step and the offset, and 500 through the rest of the trim with 100 around each of the comparator's decisions. Run beside the old schedule on the new deck, every printed figure was the same to the last printed digit at the four corners, and each run took 16 to 17 % less wall time on a loaded machine. On the old deck the same schedule took 25 to 28 % fewer iterations. The hold bench and the longer inl and model decks then took more than that back, so the model bench now runs its column and inl decks beside its block decks (the same figures at tt, 184 s against 404 s), and the rows with the longest runs start first, because signoff started the runs in the order of their rows and the model bench with the inl deck had run alone at the end.
      - ``.ci/run`` on clean clones with an empty HOME and 8 cores: 2180 s on 48f7093 (spec 1651 s, faults 460 s), then 1800 s on a383246 (spec 1408 s, faults 336 s), both SIGNOFF PASS on all four configurations with the same values.csv. On c718ef6 it took 1847 s (spec 1389 s, faults 400 s) with the same values.csv. CI sits at or just above its 30 minutes, so the room for five more drawn cells is not won here: the hold bench and the steering's extra edges in the inl and model decks took what the top bench gave back. With every cell drawn, ``.ci/run`` on 0db6d1f took 1523 s (spec 999 s, faults 292 s, the eight other configurations about 160 s), and on b49b90e, with the same circuit and figures, 1405 s: the folded DAC's reference wakes sooner, so the top bench starts the trim 13.7 us earlier and its runs are about a third shorter.
+   * - R22
+     - Trim DAC range 0.730 uA at slow_hot, under 0.75.
+     - A locked row missed
+     - XMB2 widened to 1.75/8.82 um so the step holds over temperature; code 32 half a step up.
+     - Row trim_range: 0.761 uA, slow_hot.

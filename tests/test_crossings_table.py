@@ -28,6 +28,16 @@ def test_values_land_in_their_corner():
     assert "rubec_ccii" in text and "0000000" in text
 
 
+def test_drawn_cells_from_the_library_and_from_each_cell(tmp_path):
+    config = tmp_path / "sweep.toml"
+    config.write_text('[library]\ncells = ["rubec_bias", "rubec_dac"]\nlayout = "build/{cell}.gds"\n'
+                      '[[cell]]\nname = "rubec_bias"\nlayout = ""\n')
+    assert crossings_table.drawn_cells(config) == ["rubec_dac"]
+    config.write_text('[library]\ncells = ["rubec_bias", "rubec_dac"]\n'
+                      '[[cell]]\nname = "rubec_ccii"\nlayout = "build/rubec_ccii.gds"\n')
+    assert crossings_table.drawn_cells(config) == ["rubec_ccii"]
+
+
 def test_garbled_values_fail(tmp_path):
     bad = tmp_path / "values.csv"
     bad.write_text("figure;corner\nnoise;tt\n")

@@ -22,32 +22,32 @@ The design follows the trade of current range against noise and mismatch distort
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on a clean clone of commit 0db6d1f, with an empty HOME. Every cell is drawn, and every bench of that run simulates the seven cells from their extracted layout (capacitance only); only the wires between the cells are estimated (see Layout). signoff's own table labels the rows plainly "met", except those of the top and power benches, which it labels "met on the schematic" because the kit's sg13g2_buf_1 cells between the logic and the shifters in those benches are simulated from their SPICE netlist. The cells' layouts are checked, and each cell's own row met, in their own configurations in the same `.ci/run`. The model's figures come from the model bench in the same run, which makes its block runs on the same netlists. The datasheet (doc/datasheet.md) gives each figure at every corner.
+Every figure below comes from `signoff run signoff/rubec.toml` on commit 7611d4d, which ended in SIGNOFF PASS. Every cell is drawn, and every bench of that run simulates the seven cells from their extracted layout (capacitance only); only the wires between the cells are estimated (see Layout). signoff's own table labels the rows plainly "met", except those of the top and power benches, which it labels "met on the schematic" because the kit's sg13g2_buf_1 cells between the logic and the shifters in those benches are simulated from their SPICE netlist. The cells' layouts are checked, and each cell's own row met, in their own configurations: in `.ci/run` on a clean clone of 0db6d1f, and for rubec_dac, the one cell changed since, again on 7611d4d. The model's figures come from the model bench in the same run, which makes its block runs on the same netlists. The datasheet (doc/datasheet.md) gives each figure at every corner.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
 | gain_min | ≥ 0.97 | 0.9999 | slow_hot | every cell extracted |
 | gain_max | ≤ 1.03 | 1.0002 | fast_cold | every cell extracted |
 | x_swing | ≤ 200 mV | 58.2 mV | slow_hot | every cell extracted |
-| inl | ≤ 0.5 % FS | 0.283 % FS | fast_cold | every cell extracted, read from the ADC after the column holds |
+| inl | ≤ 0.5 % FS | 0.281 % FS | fast_cold | every cell extracted, read from the ADC after the column holds |
 | bandwidth | ≥ 10 MHz | 35.5 MHz | slow_hot | every cell extracted |
-| trimmed_offset | ≤ 50 nA | 12.3 nA | tt, sample 8 of 10 | every cell extracted, whole circuit with its logic |
+| trimmed_offset | ≤ 50 nA | 16.6 nA | tt, sample 10 of 10 | every cell extracted, whole circuit with its logic |
 | noise | ≤ 0.6 mV | 0.488 mV | fast_cold | every cell extracted, .noise estimate |
-| power | ≤ 230 µW | 190.6 µW | tt | every cell extracted, read 40 to 42 µs after power-up |
+| power | ≤ 230 µW | 190.7 µW | tt | every cell extracted, read 40 to 42 µs after power-up |
 | bias_startup | 2.5 to 10 µA | 4.15 µA | slow_cold, 100 ns ramp | extracted bias, IB1 into a column load |
 | comparator_offset_sigma | ≤ 5 mV | 3.77 mV | fast_cold, 20 samples | extracted comparator and down shifter |
-| trim_range | ≥ 0.75 µA | 0.773 µA | tt | extracted bias and DAC |
-| trim_step | ≤ 25 nA | 24.69 nA | tt | extracted bias and DAC |
-| function_tt | ≤ 20 % FS | 11.83 % FS | tt | every cell extracted, whole circuit with its logic |
-| function | ≤ 20 % FS | 13.66 % FS | fast_cold | every cell extracted, whole circuit with its logic |
-| dac_settling (own row) | ≤ 5 nA | 2.11 nA | fast_cold, 1 ms ramp | extracted bias and DAC |
-| recovery (own row) | ≤ 0.5 % FS | 0.136 % FS | slow_hot | every cell extracted, whole column |
+| trim_range | ≥ 0.75 µA | 0.761 µA | slow_hot | extracted bias and DAC |
+| trim_step | ≤ 25 nA | 24.91 nA | tt | extracted bias and DAC |
+| function_tt | ≤ 20 % FS | 11.87 % FS | tt | every cell extracted, whole circuit with its logic |
+| function | ≤ 20 % FS | 13.70 % FS | fast_cold | every cell extracted, whole circuit with its logic |
+| dac_settling (own row) | ≤ 5 nA | 2.13 nA | fast_cold, 1 ms ramp | extracted bias and DAC |
+| recovery (own row) | ≤ 0.5 % FS | 0.137 % FS | slow_hot | every cell extracted, whole column |
 | hold (own row) | ≤ 0.05 % FS | 0.032 % FS | slow_hot | every cell extracted, whole column, ±10 µA on through 2 µs of hold |
 | model_agreement | ≤ 1 % FS | 0.388 % FS | slow_hot | model against the whole column at ±8 µA, every cell extracted |
-| model_inl (own row) | ≤ 0.5 % FS | 0.299 % FS | fast_cold | model, 201 inputs from −10 to +10 µA |
-| inl_mismatch (own row) | ≤ 0.5 % FS | 0.306 % FS | slow_cold, sample 2 of 10 | every cell extracted, inl bench at ten mismatch samples |
+| model_inl (own row) | ≤ 0.5 % FS | 0.303 % FS | fast_cold | model, 201 inputs from −10 to +10 µA |
+| inl_mismatch (own row) | ≤ 0.5 % FS | 0.305 % FS | slow_cold, sample 2 of 10 | every cell extracted, inl bench at ten mismatch samples |
 | inl_start (own row) | 0 | 0 | slow_cold, 10 samples | the same inl runs, operating points that fell back to ngspice's transient ramp |
-| offset_drift (own row) | ≤ 50 nA | 34.9 nA | fast_cold, sample 6 of 10 | every cell extracted, drift bench at 0 and 85 C, ten samples at tt, slow_hot and fast_cold |
+| offset_drift (own row) | ≤ 50 nA | 39.9 nA | fast_cold, sample 8 of 10 | every cell extracted, drift bench at 0 and 85 C, ten samples at tt, slow_hot and fast_cold |
 | model_start (own row) | 0 | 0 | every corner | the model's column deck, operating points that fell back to ngspice's transient ramp |
 | model_inl_agreement (own row) | ≤ 0.1 % FS | 0.095 % FS | slow_hot | model INL against the inl deck run in the model bench, every cell extracted |
 | logic_failures | 0 | 0 | | Icarus testbench of rubec_trim around the model's column |
@@ -56,12 +56,12 @@ Every figure below comes from `signoff run signoff/rubec.toml` in `.ci/run` on a
 | flow_violations | 0 | 0 | | rubec_trim routed by the stock ORFS flow |
 | flow_slack_slow | ≥ 0 ns | 0.297 ns | slow, 1.08 V, 125 C, 5 % derate | hold, from the flow's extraction |
 | flow_slack_fast | ≥ 0 ns | 0.124 ns | fast, 1.32 V, −40 C, 5 % derate | hold, from the flow's extraction |
-| untrimmed_offset_sigma (stretch) | ≤ 100 nA | 137.6 nA, unmet | fast_cold, 10 samples | every cell extracted |
+| untrimmed_offset_sigma (stretch) | ≤ 100 nA | 143.0 nA, unmet | fast_cold, 10 samples | every cell extracted |
 | dynamic_range (stretch) | ≥ 62 dB | 62.2 dB | fast_cold | model, full-scale sine over the noise on the real node |
 
-The run ends in `SIGNOFF PASS`, and so does each of the other eight configurations in signoff/: the seven cells alone, each with DRC, LVS, extraction and its own row (see Layout), and the noise row at the crossings where it was tightest (`signoff/rubec_crossings.toml`). Every binding row is met and every part of the specification is built, so signoff/pending holds no row. Its comments list what misses outside the rows: the stretch row for the untrimmed offset (137.6 nA sigma at fast_cold, because IQ was raised to 1.5 IB to hold the amplitude-dependent lag, and the trim absorbs it) and the INL aims that are not met.
+The run ends in `SIGNOFF PASS`. So did each of the other eight configurations in signoff/ in `.ci/run` on 0db6d1f: the seven cells alone, each with DRC, LVS, extraction and its own row (see Layout), and the noise row at the crossings where it was tightest (`signoff/rubec_crossings.toml`). The two that hold the DAC changed since, rubec_dac and rubec_crossings, ended in `SIGNOFF PASS` again on 7611d4d (noise at most 0.550 mV, at ff, 85 C, 3.6 V). Every binding row is met and every part of the specification is built, so signoff/pending holds no row. Its comments list what misses outside the rows: the stretch row for the untrimmed offset (143.0 nA sigma at fast_cold, because IQ was raised to 1.5 IB to hold the amplitude-dependent lag, and the trim absorbs it) and the INL aims that are not met.
 
-Drawing the cells moved the figures little, and most of them the right way. The nominal INL went from 0.170, 0.207, 0.314 and 0.220 % FS to 0.167, 0.195, 0.283 and 0.201 % FS at tt, slow_hot, fast_cold and slow_cold, and the worst of the ten inl_mismatch samples from 0.386 to 0.306 % FS. The hold's worst corner went from 0.045 to 0.032 % FS; the cause of the change was not isolated. The function error rose by about 1.5 % FS at every corner (13.66 % FS at fast_cold against 12.12), because VOUT now carries the integrator's own wiring (about 15 fF more on the node at tt) on top of the column's estimated route, and the ideal output uses the node copy's C. The model agrees with the column within 0.39 % FS at ±8 µA, and its INL lies within 0.095 % FS of the inl deck's at slow_hot, against a limit of 0.1 % FS: that row has the least margin of the run. `make mismatch` and `make crossings` were not run again on the drawn column, so the datasheet's tables from them name their older runs.
+Drawing the cells moved the figures little, and most of them the right way. The nominal INL is 0.167, 0.195, 0.281 and 0.201 % FS at tt, slow_hot, fast_cold and slow_cold, against 0.170, 0.207, 0.314 and 0.220 % FS before the cells were drawn (48f7093), and the worst of the ten inl_mismatch samples 0.305 % FS against 0.386. The hold's worst corner went from 0.045 to 0.032 % FS; the cause of the change was not isolated. The function error rose by about 1.5 % FS at every corner (13.70 % FS at fast_cold against 12.12), because VOUT now carries the integrator's own wiring (about 15 fF more on the node at tt) on top of the column's estimated route, and the ideal output uses the node copy's C. The model agrees with the column within 0.39 % FS at ±8 µA, and its INL lies within 0.095 % FS of the inl deck's at slow_hot, against a limit of 0.1 % FS: that row has the least margin of the run. The trim DAC's range holds at every corner, 0.761 µA at worst (slow_hot), because its reference finger is as wide as its input's, so the step holds over temperature, and code 32 sits about half a step above zero. `make mismatch` was not run again on the drawn column, so the datasheet's table from it names its older run.
 
 ## Layout
 
@@ -108,7 +108,7 @@ The tests of the budget, the layout rule checks and the measurement scripts:
 make test
 ```
 
-CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test`, prints `signoff/pending` and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`. `make crossings` runs every short bench, the recovery bench and the top bench once at the seven crossings of the specification's ranges (sweeps/crossings.toml, about 25 minutes on 5 cores, outside CI); `python3 doc/crossings_table.py --commit SHA` types its table into the datasheet. `make mismatch` runs the model bench, which runs the inl deck as well, at twenty mismatch samples of slow_hot and slow_cold and ten of tt and fast_cold (sweeps/model_mismatch.toml, about 90 minutes on 6 cores, outside CI). `make drift-logic` runs the top bench and the drift bench on the same ten samples at tt and prints the logic's codes and offsets beside the DC search's (about 7 minutes on 4 cores, outside CI). `make rtl-bench` runs the trim logic's Icarus testbench and reset test, and `make flow` the stock OpenROAD flow in build/flow.
+CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test`, prints `signoff/pending` and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `make bench BENCH=dc CORNER=slow_cold`. `make crossings` runs every short bench, the recovery, hold and top benches once at the seven crossings of the specification's ranges (sweeps/crossings.toml, about 30 minutes on 8 cores, outside CI); `python3 doc/crossings_table.py --commit SHA` types its table into the datasheet. `make mismatch` runs the model bench, which runs the inl deck as well, at twenty mismatch samples of slow_hot and slow_cold and ten of tt and fast_cold (sweeps/model_mismatch.toml, about 90 minutes on 6 cores, outside CI). `make drift-logic` runs the top bench and the drift bench on the same ten samples at tt and prints the logic's codes and offsets beside the DC search's (about 7 minutes on 4 cores, outside CI). `make rtl-bench` runs the trim logic's Icarus testbench and reset test, and `make flow` the stock OpenROAD flow in build/flow.
 
 Every transient bench sets its largest step on purpose, with the reason in the deck. The top bench, for example, runs on KLU with a 200 ns cap and sets trtol by phase: 1 for the power-up and across each window's edges and its hold, 20 for the MSB step and the offset, and 500 for the rest of the trim with 100 around each comparator decision. The whole of `.ci/run` on 0db6d1f took 1523 s (25 minutes) on 8 cores, layout, tests and the nine configurations included: 999 s for the spec check of signoff/rubec.toml, 292 s for its three planted faults, and about 160 s for the eight other configurations, 118 s of it the comparator's 80 offset runs. On b49b90e, whose circuit is the same, it took 1405 s (spec 941 s, faults 257 s) and printed the same figures. The same run on c718ef6, with two cells drawn, took 1847 s (spec 1389 s, faults 400 s). The top bench's runs became about a third shorter because the trim now starts 13.7 µs earlier, once the folded DAC's reference has woken. It was not timed on fewer cores.
 

@@ -19,6 +19,7 @@ Each note gives what failed while building the first cut, its cause and the fix.
 - **Double wiring estimate on VOUT.** The column carried 20 fF on VOUT that repeated the Z wiring estimate inside rubec_integ, so the node came to 1.270 pF. Fix: the column's copy was removed.
 - **Code edges coupled into the DAC's mirror gate.** With the first drawing the trimmed offset came to 26.7 nA at tt on the extracted DAC against 8.1 nA on the schematic (`make main`, the top bench at tt, before and with the drawn DAC). Cause: PG, the gate line that all 63 source units share, is a high-impedance node, and the code stubs ran beside it and the NB strap ran next to it, so each code step kicked PG and the kick lingered for microseconds while the SAR read the next bit. Fix: the layout script stacks the straps with PG between VDD tracks, flanks the code lines with VDD rails, keeps NB and PG apart by VSS tracks in the sink array, and turns the switches so that DUMP faces the code lines and no stub crosses OUT. Each code line now couples at most 1.9 fF to PG.
 - **A reset too slow for a short reset.** The first-cut reset switch (NMOS 0.5/0.6 um, PMOS 0.8/0.5 um) had a time constant near 10 ns at tt, so a 25 ns reset after a full-scale window would leave about e^-2.5, 8 %, of the swing (estimated from that time constant, not run). Fix: the NMOS, which carries the current near VREF, went to 3/0.6 um (1.2 kOhm at tt, 2.1 kOhm at slow_hot), and the PMOS to 8.5/0.5 um so its overlap charge cancels the NMOS channel charge. Half-size dummies were tried and dropped: a dummy is on while the switch is open and loses its channel partway through the swing, which took 8 fF off the node below about 1.3 V and cost about 0.3 % FS of INL. The MIM went from 27.44 to 27.38 um square for the switch's added junctions.
+- **The trim range fell short when hot.** On the drawn bias and DAC the range read 0.730 µA at slow_hot against at least 0.75 (0.773 µA at tt), which the trim_range row did not show while it was held at tt alone. Cause: XMB2, the 0.705/4 µm reference beside XMB1's 2.5 µm fingers, ran 10 % above its W/L ratio from the narrow-width shift of its threshold, and that excess fell with temperature. On a flat IB2 the step fell 3.6 % from 0 to 85 C (24.45 nA at slow_cold, 23.41 nA at slow_hot), and code 32 sat only 4 nA above zero, so the positive side's 31 steps bound. Fix: XMB2 is one 1.75/8.82 µm finger, whose ratio to XMB1 follows W/L from 1.4 µm up and moves 0.1 % from 0 to 85 C, and the four output sinks are 10.05 µm long against 10 µm, so code 32 gives 8 to 15 nA, about half a step, and each side holds about 31.5 steps. A first cut (XMB2 1.75/8.85 µm, sinks 10.1 µm) met the four corners with 0.762 µA but read 0.746 µA at the crossing ff_wcs_hot (`signoff sim sweeps/crossings.toml dac`). The range is now 0.761 to 0.784 µA over the four corners, with a 24.91 nA step at tt. The step no longer falls with the raw offset, so the budget's drift term rose from 21 to 24 nA at tt.
 
 ## Benches and tools
 
