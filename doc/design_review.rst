@@ -216,4 +216,4 @@ The column signed off over mismatch and temperature (commit 1f84fe8) was run aga
      - Trim DAC range 0.730 uA at slow_hot, under 0.75.
      - A locked row missed
      - XMB2 widened to 1.75/8.82 um so the step holds over temperature; code 32 half a step up.
-     - Row trim_range: 0.761 uA, slow_hot.
+     - Row trim_range, signoff run on 7611d4d: 0.761 uA, slow_hot.

@@ -1,7 +1,9 @@
 """Draws the trim DAC (rubec_dac) from the kit's PCells: its source array with the switches and the PMOS bias, and its NMOS row."""
 
+import importlib.util
 import math
 import sys
+from pathlib import Path
 
 from rubec_draw import (METAL2, METAL3, NTAP_WIDTH, PSD, PTAP_WIDTH, RING_MARGIN, SPINE_PITCH, SPINE_WIDTH, TRACK_PITCH,
                         TRACK_WIDTH, UNIT_GAP, VIA, VIA2, Group, Row, Unit, build_block, draw_ring, draw_tap_row, lift,
@@ -232,19 +234,26 @@ class Array:
             starts[(net, level)] = min(position, starts.get((net, level), position))
 
 
+# The netlist's generator holds the sizes of the source, switch, reference and sink units, and the
+# drawing takes them from it: LVS compares sizes only to 1 %, which would pass the output sinks drawn
+# at a sink unit's length.
+_SIZES = importlib.util.spec_from_file_location("rubec_dac_sizes", Path(__file__).resolve().parent.parent / "spice" / "rubec_dac.py")
+SIZES = importlib.util.module_from_spec(_SIZES)
+_SIZES.loader.exec_module(SIZES)
+
 # Array units: kind, finger W and L (um) as in spice/rubec_dac.sp. A source unit is one 25 nA
 # current source, XMB5 and XMD1 are source units as fingers, and XMB3, XMB4 and the sinks are sink
 # units, the sinks on OUT 0.5 % longer. XMB1 is two input units, XMB2 one reference unit, and XMD2 and
 # XMD3 are a diode unit each.
 # The short end dummies close the source rows.
 DAC_UNITS = {
-    "source": ("pmos", 0.5, 15),
+    "source": ("pmos", SIZES.UNIT_W, SIZES.UNIT_L),
     "end": ("pmos", 0.5, 1),
-    "switch": ("pmos", 0.5, 0.5),
+    "switch": ("pmos", SIZES.SWITCH_W, SIZES.SWITCH_L),
     "input": ("pmos", 2.5, 4),
-    "reference": ("pmos", 1.75, 8.82),
-    "sink": ("nmos", 1, 10),
-    "sink_out": ("nmos", 1, 10.05),
+    "reference": ("pmos", SIZES.REFERENCE_W, SIZES.REFERENCE_L),
+    "sink": ("nmos", SIZES.SINK_W, SIZES.SINK_L),
+    "sink_out": ("nmos", SIZES.SINK_W, SIZES.SINK_OUT_L),
     "diode": ("nmos", 1, 2),
 }
 
