@@ -191,6 +191,7 @@ meas tran cm_end find v(cm) at=11.1u
 let cnode = 1u * 1u / (cm_end - cm_start)
 
 * untrimmed offset from the MSB step, code 32
+* Read from VOUT over the copy's C, so it leaves out the node's C outside the copy.
 meas tran t_open_msb when gate=0.5 fall=1 td=6.3u
 meas tran t_strobe_msb when strobe=0.5 rise=1 td=6.3u
 meas tran vout_msb find v(vout) at=t_strobe_msb
@@ -215,6 +216,8 @@ let half = vddl_end / 2
 let code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half) + 32 * (bit5 gt half)
 
 * trimmed offset, 1 us at zero input
+* Read from the ADC's held sample over the copy's C, so it carries the step from VOUT at the
+* hold gate to the held sample and leaves out the node's C outside the copy.
 meas tran t_open_off when gate=0.5 fall=1 td=39.2u
 meas tran t_end_off when held=0.5 rise=1 td=39.2u
 meas tran vhold_off find v(hold) at=40.8u

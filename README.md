@@ -31,7 +31,7 @@ Every figure below comes from `signoff run signoff/rubec.toml` on commit 7611d4d
 | x_swing | ≤ 200 mV | 58.2 mV | slow_hot | every cell extracted |
 | inl | ≤ 0.5 % FS | 0.281 % FS | fast_cold | every cell extracted, read from the ADC after the column holds |
 | bandwidth | ≥ 10 MHz | 35.5 MHz | slow_hot | every cell extracted |
-| trimmed_offset | ≤ 50 nA | 16.6 nA | tt, sample 10 of 10 | every cell extracted, whole circuit with its logic |
+| trimmed_offset | ≤ 50 nA | 16.6 nA | tt, sample 10 of 10 | every cell extracted, whole circuit with its logic; the bench ADC's held sample over the node copy's C, so it carries the step from VOUT to the held sample, the bench ADC's pedestal with it (about 2 nA at tt, 4 nA at fast_cold), and leaves out the node's C outside the copy, 7 to 9 % more than the copy's (datasheet, Figures at each corner) |
 | noise | ≤ 0.6 mV | 0.488 mV | fast_cold | every cell extracted, .noise estimate |
 | power | ≤ 230 µW | 190.7 µW | tt | every cell extracted, read 40 to 42 µs after power-up |
 | bias_startup | 2.5 to 10 µA | 4.15 µA | slow_cold, 100 ns ramp | extracted bias, IB1 into a column load |
@@ -56,7 +56,7 @@ Every figure below comes from `signoff run signoff/rubec.toml` on commit 7611d4d
 | flow_violations | 0 | 0 | | rubec_trim routed by the stock ORFS flow |
 | flow_slack_slow | ≥ 0 ns | 0.297 ns | slow, 1.08 V, 125 C, 5 % derate | hold, from the flow's extraction |
 | flow_slack_fast | ≥ 0 ns | 0.124 ns | fast, 1.32 V, −40 C, 5 % derate | hold, from the flow's extraction |
-| untrimmed_offset_sigma (stretch) | ≤ 100 nA | 143.0 nA, unmet | fast_cold, 10 samples | every cell extracted |
+| untrimmed_offset_sigma (stretch) | ≤ 100 nA | 143.0 nA, unmet | fast_cold, 10 samples | every cell extracted, VOUT over the node copy's C; about 156 nA on the real node's C (datasheet, Trim coverage) |
 | dynamic_range (stretch) | ≥ 62 dB | 62.2 dB | fast_cold | model, full-scale sine over the noise on the real node |
 
 The run ends in `SIGNOFF PASS`. So did each of the other eight configurations in signoff/ in `.ci/run` on 0db6d1f: the seven cells alone, each with DRC, LVS, extraction and its own row (see Layout), and the noise row at the crossings where it was tightest (`signoff/rubec_crossings.toml`). The two that hold the DAC changed since, rubec_dac and rubec_crossings, ended in `SIGNOFF PASS` again on 7611d4d (noise at most 0.550 mV, at ff, 85 C, 3.6 V). Every binding row is met and every part of the specification is built, so signoff/pending holds no row. Its comments list what misses outside the rows: the stretch row for the untrimmed offset (143.0 nA sigma at fast_cold, because IQ was raised to 1.5 IB to hold the amplitude-dependent lag, and the trim absorbs it) and the INL aims that are not met.

@@ -74,15 +74,16 @@ The plot is drawn by `python3 doc/plots.py trim RUN --netlists "every cell extra
 
 ### Trim coverage
 
-The DAC must reach the largest offset that a column brings. Its reference IB2 is the loop current times R(rhigh)/R(rppd), so the range moves with the loop current and the ratio of the two resistors, while the offset moves with IQ and the mirrors' gm/Id. The table therefore gives the range and the offset at each corner. The range is the trim_range row of the signoff run on 7611d4d, which holds it at every corner on the extracted bias and DAC. With 63 steps the range needs a step of at least 1.5 µA / 63 = 23.8 nA where code 32 sits half a step above zero, and the step may be at most 25 nA at tt, so no corner's step may lie more than 4.8 % below a 25 nA step at tt. It falls by 2.5 % to slow_hot, of which 2.1 % is IB2 at ss with wcs passives, and code 32 gives 8.2 to 15.4 nA over the corners. The untrimmed sigma is over the ten samples of the top bench, whose trimmed_offset row is run at tt, slow_hot and fast_cold. The share of columns that the trim cannot bring within 50 nA is the Gaussian tail beyond the range plus 50 nA, on both sides, taken from that sigma; inside the range the residual is within half an LSB plus the comparator's share, about 12.5 + 7.5 nA at 3 sigma. A sigma from ten samples is uncertain by about a fifth, and a fifth more sigma at fast_cold would leave about 1.4 × 10⁻⁶ of the columns above 50 nA. The DAC's extracted devices come in another order since its reference was widened, so each seed draws it anew, and the sigmas are 4 % above those of the run on 0db6d1f at all three corners.
+The DAC must reach the largest offset that a column brings. Its reference IB2 is the loop current times R(rhigh)/R(rppd), so the range moves with the loop current and the ratio of the two resistors, while the offset moves with IQ and the mirrors' gm/Id. The table therefore gives the range and the offset at each corner. The range is the trim_range row of the signoff run on 7611d4d, which holds it at every corner on the extracted bias and DAC. With 63 steps the range needs a step of at least 1.5 µA / 63 = 23.8 nA where code 32 sits half a step above zero, and the step may be at most 25 nA at tt, so no corner's step may lie more than 4.8 % below a 25 nA step at tt. It falls by 2.5 % to slow_hot, of which 2.1 % is IB2 at ss with wcs passives, and code 32 gives 8.2 to 15.4 nA over the corners. The untrimmed sigma is over the ten samples of the top bench, whose trimmed_offset row is run at tt, slow_hot and fast_cold. The top bench reads each sample's untrimmed offset from VOUT at the MSB strobe over the node copy's C, which leaves out the node's capacitance outside the copy, so the row's sigma is low by the ratio of the real node's C to the copy's (1.073 to 1.088, from the node copy's row of Figures at each corner and the real node's row of the model bench's table); the reset's pedestal moves every sample alike and leaves the sigma. The table therefore also gives the sigma times that ratio, and takes the range over sigma and the share from it. The share of columns that the trim cannot bring within 50 nA is the Gaussian tail beyond the range plus 50 nA, on both sides; inside the range the residual is within half an LSB plus the comparator's share, about 12.5 + 7.5 nA at 3 sigma. A sigma from ten samples is uncertain by about a fifth, and a fifth more than 156 nA at fast_cold would leave about 9 × 10⁻⁶ of the columns above 50 nA. The DAC's extracted devices come in another order since its reference was widened, so each seed draws it anew, and the sigmas are 4 % above those of the run on 0db6d1f at all three corners.
 
 | Trim coverage | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
 | DAC range, the smaller of I(63) and −I(0) (µA) | 0.784 | 0.761 | 0.778 | 0.767 |
-| Untrimmed offset sigma (nA) | 121 | 103 | 143 | not run (143 over 20 samples in `make mismatch` on 99d65e5) |
-| Range over sigma | 6.5 | 7.4 | 5.4 | 5.4 with 143 nA |
-| Share of columns left above 50 nA | 6 × 10⁻¹² | 4 × 10⁻¹⁵ | 7 × 10⁻⁹ | about 1 × 10⁻⁸ with 143 nA |
-| Trimmed offset, worst of 10 samples (nA) | 16.6 | 8.7 | 12.0 | not run |
+| Untrimmed offset sigma, over the copy's C (nA) | 121 | 103 | 143 | not run (143 over 20 samples in `make mismatch` on 99d65e5) |
+| Same, times the real node's C over the copy's (nA) | 131 | 111 | 156 | about 153 from 143 nA |
+| Range over that sigma | 6.0 | 6.9 | 5.0 | 5.0 with 153 nA |
+| Share of columns left above 50 nA | 2 × 10⁻¹⁰ | 2 × 10⁻¹³ | 1 × 10⁻⁷ | about 1 × 10⁻⁷ with 153 nA |
+| Trimmed offset, worst of 10 samples, held sample over the copy's C (nA) | 16.6 | 8.7 | 12.0 | not run |
 
 ## Offset over temperature
 
@@ -164,16 +165,18 @@ The table comes from the signoff run on 7611d4d, with every cell of the column e
 | End-of-window noise, .noise estimate (mV rms) | ≤ 0.6 | 0.423 | 0.389 | 0.488 | 0.341 |
 | Bias reference after 100 ns and 1 ms ramps (µA) | 2.5 to 10 | 5.03 | 4.98 | 5.55 | 4.15 |
 | Comparator offset sigma, 20 samples (mV) | ≤ 5 | 3.70 | 3.68 | 3.77 | 3.64 |
-| Trimmed offset, nominal (nA) | ≤ 50 | 6.30 | 12.1 | 1.88 | 11.0 |
-| Trimmed offset, worst of 10 samples (nA) | ≤ 50 | 16.6 | 8.7 | 12.0 | not run |
+| Trimmed offset, nominal, held sample over the copy's C (nA) | ≤ 50 | 6.30 | 12.1 | 1.88 | 11.0 |
+| Trimmed offset, worst of 10 samples, held sample over the copy's C (nA) | ≤ 50 | 16.6 | 8.7 | 12.0 | not run |
 | Offset after one trim, 0 to 85 C and back, worst of 10 samples (nA) | ≤ 50 | 30.7 | 29.8 | 39.9 | not run |
-| Untrimmed offset sigma, 10 samples (nA) | ≤ 100, stretch | 121 | 103 | 143 | not run |
+| Untrimmed offset sigma, 10 samples, over the copy's C (nA) | ≤ 100, stretch | 121 | 103 | 143 | not run |
 | End-of-window error at −8, 0, +8 µA after trim (% FS) | ≤ 20 | 11.9 | 10.6 | 13.7 | 10.5 |
 | Same, worst of the 10 mismatch samples (% FS) | | 12.7 | 11.3 | 14.6 | not run |
 | Hold over 2 µs with ±10 µA on, worst change (% FS) | ≤ 0.05 | 0.031 | 0.032 | 0.0006 | 0.0001 |
 | Node copy C, MIM and ADC capacitor (pF) | | 1.178 | 1.295 | 1.060 | 1.295 |
 
 At tt alone: quiescent power 190.7 µW (57.79 µA from VDD, 1.8 nA from VDDL, logic held in reset, read 40 to 42 µs after power-up, once the DAC's reference has settled), DAC step 24.91 nA (the trim_step row, held at tt) and code-32 current 11.3 nA.
+
+The trimmed offset rows are not the column's own input-referred offset. The top bench integrates 1 µs at zero input after the trim, reads the bench ADC's held sample once its switch has opened, and divides by the node copy's C (the table's last row); the real node's C is 7 to 9 % larger (1.272 pF against the copy's 1.178 pF at tt, from the model bench's table). So the figure includes the step from VOUT at the hold gate to the held sample, the steering pair's charge and the bench ADC's pedestal: the model bench's end-of-window error at rest is −1.70, −0.29, −3.83 and −0.75 mV at tt, slow_hot, fast_cold and slow_cold, about 2.0, 0.4, 4.1 and 1.0 nA over 1 µs on the copy's C. It also leaves out the node's capacitance outside the copy. The column's own offset at VOUT, on the real node, can therefore lie that much further from zero: about 2 nA and then 8 % further at tt, about 4 nA and 9 % at fast_cold. These are the nominal runs' figures, the row is a magnitude, and no sample's offset was read at VOUT. The untrimmed sigma is read from VOUT over the same copy's C, and Trim coverage refers it to the real node.
 
 The end-of-window error is mostly the conveyor's lag (about 6.5 % of the charge is still on the mirror gates and the bitline capacitance when the window closes) and the capacitance that the node copy does not hold (Z output behind the steering pair, wiring, switch junctions and comparator input, about 7 % of the node). The ideal output uses the copy's C, so both count as conveyor error here.
 
@@ -187,7 +190,7 @@ The noise bench at tt, drawn by `python3 doc/plots.py noise build/signoff/rubec 
 
 ## Crossings of the ranges
 
-Each block's shortest bench, the recovery, hold and top benches ran once at the crossings that the specification's ranges allow beyond the four locked corners (`make crossings` on 7611d4d, every cell extracted, SIGNOFF PASS, outside CI). The crossings were: slow and cold at 3.6 V, fast and hot at 3.0 V and 3.6 V, and passives against transistors. The rows are those of the locked limits of the same figure. Every crossing met its row, the DAC's range included (0.752 µA at worst, ff with wcs passives at 85 C, where IB2 is lowest). The DAC step is held at tt alone and is shown for reading; it stays within 23.97 to 25.25 nA over the crossings. The hold row's worst at the crossings is 0.042 % FS at ff, 85 C, at 3.0 and at 3.6 V, which is not in the table. Noise at ff, 85 C at 3.0 and 3.6 V and at ss, 85 C with bcs passives stays a row of signoff/rubec_crossings.toml, run in CI.
+Each block's shortest bench, the recovery, hold and top benches ran once at the crossings that the specification's ranges allow beyond the four locked corners (`make crossings` on 7611d4d, every cell extracted, SIGNOFF PASS, outside CI). The crossings were: slow and cold at 3.6 V, fast and hot at 3.0 V and 3.6 V, and passives against transistors. The rows are those of the locked limits of the same figure. Every crossing met its row, the DAC's range included (0.752 µA at worst, ff with wcs passives at 85 C, where IB2 is lowest). The trimmed offset is the held sample over the copy's C, as in Figures at each corner. The DAC step is held at tt alone and is shown for reading; it stays within 23.97 to 25.25 nA over the crossings. The hold row's worst at the crossings is 0.042 % FS at ff, 85 C, at 3.0 and at 3.6 V, which is not in the table. Noise at ff, 85 C at 3.0 and 3.6 V and at ss, 85 C with bcs passives stays a row of signoff/rubec_crossings.toml, run in CI.
 
 <!-- crossings: typed by python3 doc/crossings_table.py; edit the script, not the table -->
 `make crossings` on commit 7611d4d. Cells simulated from their extracted layout (capacitance only), as the sweep's configuration sets: rubec_bias, rubec_ccii, rubec_dac, rubec_integ, rubec_comp, rubec_ls_up, rubec_ls_dn; any other from its schematic. The netlist column of signoff's values reads: configured, schematic.
@@ -307,7 +310,7 @@ The bench found one fault in the first RTL: a start rising in the last two cycle
 |---|---|---|
 | Quiescent power | 152 µW | 190.7 µW |
 | End-of-window noise | 0.42 mV | 0.42 mV |
-| Untrimmed offset sigma | 140 nA | 121 nA |
+| Untrimmed offset sigma | 140 nA | 121 nA over the node copy's C, 131 nA on the real node's |
 | Offset, 0 to 85 C | 24 nA | 21.6 nA (worst of 10 samples, exact comparator) |
 | INL | 0.29 % FS | 0.17 % FS |
 | X movement | 66 mV | 49 mV |
@@ -332,7 +335,7 @@ We took 40 µm² and IQ = 1.5·IB: the lag INL stays near 0.06 % FS at tt and wi
 
 ## Known limits of this cut
 
-- The untrimmed offset sigma is above the stretch row's 100 nA (103.3 to 143.0 nA over the three corners with samples), because IQ was raised to 1.5·IB to hold the amplitude-dependent lag within 0.1 % FS. The trim absorbs it (see Trim coverage).
+- The untrimmed offset sigma is above the stretch row's 100 nA (103.3 to 143.0 nA over the three corners with samples, over the node copy's C; see Trim coverage for the real node), because IQ was raised to 1.5·IB to hold the amplitude-dependent lag within 0.1 % FS. The trim absorbs it (see Trim coverage).
 - Under mismatch the INL has its least margin at fast_cold, where the ADC load's own pedestal bends with the level. In `make mismatch` on 99d65e5, before the cells were drawn, the worst of ten samples read 0.444 % FS there and the worst of twenty at slow_cold 0.456 % FS, against 0.5 % FS and the aim of 0.4 % FS. The sweep was not run again on the drawn column, whose ten samples at slow_cold in the signoff run read at most 0.305 % FS (see INL over mismatch).
 - The hold is set by the comparator. While its clock is low the StrongARM's tail floats, and with VOUT above VCMP the input device charges it for microseconds after the window, which pulls a held VOUT up by about 0.25 mV in 2 µs at −10 µA at tt and slow_hot. The hold row reads at most 0.032 % FS at the four corners, and the hold bench 0.042 % FS at ff, 85 C at 3.0 and 3.6 V (`make crossings` on 7611d4d). A precharged tail cures it but adds about 5.6 mV of kickback, which the drift row could not hold (doc/design_failures.md).
 - The model leaves out the charge that the steering pair keeps on Z. During the window Z sits Iz·Ron above or below VOUT, and that charge never reaches the node, so the model misses the column at ±8 µA by up to 0.39 % FS. Most of it is a gain term. Its INL lies within 0.095 % FS of the transistors' at slow_hot, against the row's 0.1 % FS, the least margin of any row.
