@@ -218,7 +218,7 @@ The column signed off over mismatch and temperature (commit 1f84fe8) was run aga
      - XMB2 widened to 1.75/8.82 um so the step holds over temperature; code 32 half a step up.
      - Row trim_range, signoff run on 7611d4d: 0.761 uA, slow_hot.
    * - R23
-     - Offsets read over the node copy's C, 7 to 9 % small, the trimmed one from the ADC's held sample, were called input-referred.
+     - Offsets read over the node copy's C (real node 7 to 9 % larger), the trimmed one from the ADC's held sample, were called input-referred.
      - Figures understated
-     - Docs say so; sigma given on the real node.
-     - Signoff run on 7611d4d.
+     - Docs say so; sigma on the real node.
+     - Signoff run, 7611d4d.

@@ -3,11 +3,10 @@
 import importlib.util
 import math
 import sys
-from pathlib import Path
 
-from rubec_draw import (METAL2, METAL3, NTAP_WIDTH, PSD, PTAP_WIDTH, RING_MARGIN, SPINE_PITCH, SPINE_WIDTH, TRACK_PITCH,
-                        TRACK_WIDTH, UNIT_GAP, VIA, VIA2, Group, Row, Unit, build_block, draw_ring, draw_tap_row, lift,
-                        ordered, strap_gate, strap_strip, tie_dummy, tie_ring, write)
+from rubec_draw import (METAL2, METAL3, NTAP_WIDTH, PSD, PTAP_WIDTH, RING_MARGIN, ROOT, SPINE_PITCH, SPINE_WIDTH,
+                        TRACK_PITCH, TRACK_WIDTH, UNIT_GAP, VIA, VIA2, Group, Row, Unit, build_block, draw_ring,
+                        draw_tap_row, lift, ordered, strap_gate, strap_strip, tie_dummy, tie_ring, write)
 
 # a grid row that holds a tap across an array
 TAP = "tap"
@@ -237,7 +236,7 @@ class Array:
 # The netlist's generator holds the sizes of the source, switch, reference and sink units, and the
 # drawing takes them from it: LVS compares sizes only to 1 %, which would pass the output sinks drawn
 # at a sink unit's length.
-_SIZES = importlib.util.spec_from_file_location("rubec_dac_sizes", Path(__file__).resolve().parent.parent / "spice" / "rubec_dac.py")
+_SIZES = importlib.util.spec_from_file_location("rubec_dac_sizes", ROOT / "spice" / "rubec_dac.py")
 SIZES = importlib.util.module_from_spec(_SIZES)
 _SIZES.loader.exec_module(SIZES)
 
